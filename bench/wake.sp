@@ -1,0 +1,37 @@
+* calboost wake: enable to power-good, steady output and supply power
+.include ../netlist/calboost.spice
+
+* supply, clock and reference, each through a real source impedance
+VVDD VDD 0 PWL(0 0 10n {vdd})
+VCLK CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
+RCLK CLK_SOURCE CLK 200
+VREF VREF_SOURCE 0 {vref}
+RREF VREF_SOURCE VREF 10k
+
+* enable in the low half of the third clock period
+VEN EN_SOURCE 0 PULSE(0 {vdd} 110n 1n 1n 10u 20u)
+REN EN_SOURCE EN 1k
+RTEST TEST 0 10k
+RSEQ_ENABLE SEQ_ENABLE 0 10k
+RSEQ_DISCHARGE SEQ_DISCHARGE 0 10k
+
+XDUT VDD 0 CLK VREF EN TEST SEQ_ENABLE SEQ_DISCHARGE VOUT PG calboost
+
+* load switch gate, its leakage falls to zero at 0 V
+CLOAD VOUT 0 {cload}
+BLOAD VOUT 0 I={iload}*min(1, max(v(vout), 0)/0.05)
+
+.tran 0.1n 3u uic
+.control
+save v(en) v(clk) v(pg) v(vout) v(vdd) i(vvdd) v(xdut.xpump.xboost.vbst) @q.xdut.xpump.xq1.qpnpmpa[ic] @q.xdut.xpump.xq2.qpnpmpa[ic] @q.xdut.xpump.xq3.qpnpmpa[ic]
+run
+let en = v(en)
+let clk = v(clk)
+let pg = v(pg)
+let vout = v(vout)
+let vdd = v(vdd)
+let ivdd = -i(vvdd)
+let vbst = v(xdut.xpump.xboost.vbst)
+let isub = -(@q.xdut.xpump.xq1.qpnpmpa[ic] + @q.xdut.xpump.xq2.qpnpmpa[ic] + @q.xdut.xpump.xq3.qpnpmpa[ic])
+write wake.raw en clk pg vout vdd ivdd vbst isub
+.endc

@@ -1,0 +1,46 @@
+* calboost_booster: clock doubler and boosted window drivers
+
+.subckt calboost_booster VDD VSS BCLK BCLK_B A13 A2 FB13 FB2 FB13_DONE FB2_DONE
+* latched doubler on its own complementary clock
+XCFLYA FLYA BCLK cap_cmim w=31.6u l=31.6u $ 1.5 pF, refills 0.5 pC a cycle with under 0.2 V of droop
+XCFLYB FLYB BCLK_B cap_cmim w=31.6u l=31.6u $ 1.5 pF, matches FLYA
+XMNA FLYA FLYB VDD VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ recharges the low flying node to VDD in a half period
+XMNB FLYB FLYA VDD VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ matches XMNA
+XMPA FLYA FLYB VBST VBST sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ passes the high flying node to VBST
+XMPB FLYB FLYA VBST VBST sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ matches XMPA
+XMPRE VDD VDD VBST VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge, VBST starts near VDD - Vt
+XCRES VBST VSS cap_cmim w=36.5u l=36.5u $ 2 pF reservoir, 0.1 V dip per window edge
+XCWB VBST VSS cparasitic c=20f $ VBST rail
+
+* window 13 driver
+XDRV13 VDD VSS VBST A13 FB13 FB13_DONE calboost_booster_driver
+* window 2 driver
+XDRV2 VDD VSS VBST A2 FB2 FB2_DONE calboost_booster_driver
+.ends calboost_booster
+
+* Level shifter to 0..VBST, low while WINDOW is high, with a VDD-domain DONE that is high once FB is back near VBST.
+.subckt calboost_booster_driver VDD VSS VBST WINDOW FB DONE
+XMINVP WINDOW_B WINDOW VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ local complement
+XMINVN WINDOW_B WINDOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* cross-coupled level shifter
+XMLN1 SHIFT WINDOW VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ only 1.08 V of drive at ss_cold, so wide against the latch
+XMLN2 SHIFT_B WINDOW_B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ matches XMLN1
+XMLP1 SHIFT SHIFT_B VBST VBST sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, so the NMOS wins the flip
+XMLP2 SHIFT_B SHIFT VBST VBST sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XMLP1
+
+* output stage on VBST
+XMOP FB SHIFT_B VBST VBST sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ lifts two bootstrap capacitors in about 1 ns
+XMON FB SHIFT_B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ opens the windows in about 1 ns
+XCWF FB VSS cparasitic c=15f $ route to the switch cells
+
+* FB back high: SENSE falls once FB is within |Vtp| of VBST
+XMSP SENSE FB VBST VBST sg13_hv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ beats XMSN while FB is low
+XMSN SENSE WINDOW_B VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-down, off during the window so it draws no static current
+XMDP DONE_RAW SENSE VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thick oxide, SENSE swings to VBST
+XMDN DONE_RAW SENSE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB1P DONE_B DONE_RAW VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMB1N DONE_B DONE_RAW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB2P DONE DONE_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the clock generator
+XMB2N DONE DONE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends calboost_booster_driver

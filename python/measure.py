@@ -1,0 +1,539 @@
+"""Waveform and netlist measurements for the calboost benches."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# Raw files
+
+def read_raw(path, names):
+    """Return (time, {name: values}) for the named traces of a transient raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    if path.stat().st_size == 0:
+        raise MeasureError(f"{path}: the raw file is empty")
+    # spicelib meets a damaged file with TypeError, struct errors or its own, so any of them means garbled.
+    try:
+        raw = RawRead(path, "*", verbose=False)
+        plots = [plot for plot in raw.plots if [name.lower() for name in plot.get_trace_names()[:1]] == ["time"]]
+    except Exception as error:
+        raise MeasureError(f"{path}: not a readable raw file ({error})") from None
+    if not plots:
+        raise MeasureError(f"{path}: holds no transient analysis")
+    plot = plots[0]
+
+    available = {name.lower(): name for name in plot.get_trace_names()}
+    found, missing = {}, []
+    for name in names:
+        key = name.lower()
+        match = next((available[form] for form in (key, f"v({key})", f"i({key})") if form in available), None)
+        if match is None:
+            missing.append(name)
+        else:
+            found[name] = np.asarray(np.real(plot.get_wave(match)), dtype=float)
+    if missing:
+        shown = ", ".join(sorted(available)[:12])
+        raise MeasureError(f"{path}: no trace named {', '.join(missing)} (it holds {shown})")
+
+    time = np.asarray(np.real(plot.get_axis()), dtype=float)
+    try:
+        _check(time, *found.values())
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return time, found
+
+
+def _check(time, *traces):
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasureError("a waveform needs at least two time points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time axis is not in order")
+    for trace in traces:
+        if np.shape(trace) != np.shape(time):
+            raise MeasureError(f"a trace has {np.size(trace)} points against {len(time)} time points")
+
+
+def _levels(time, level):
+    try:
+        return np.broadcast_to(np.asarray(level, dtype=float), np.shape(time))
+    except ValueError:
+        raise MeasureError(f"a level trace has {np.size(level)} points against {np.size(time)} time points") from None
+
+
+# Edges
+
+def crossings(time, values, level, rising=True):
+    """Every crossing of level (a number or a trace) in one direction, linearly interpolated."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    _check(time, values)
+    difference = values - _levels(time, level)
+    before, after = difference[:-1], difference[1:]
+    if rising:
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    fraction = -before[index] / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def crossing(time, values, level, rising=True, after=0.0, name="the waveform"):
+    """The first crossing of level after the time given."""
+    found = crossings(time, values, level, rising)
+    found = found[found > after]
+    if len(found) == 0:
+        direction = "rising" if rising else "falling"
+        where = f"{float(level):.4g} V" if np.ndim(level) == 0 else "its level trace"
+        raise MeasureError(f"{name} has no {direction} crossing of {where} after {after * 1e6:.4g} us")
+    return float(found[0])
+
+
+def value_at(time, values, when):
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"the waveform covers {time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us, "
+                           f"so it can't be read at {when * 1e6:.4g} us")
+    return float(np.interp(when, time, np.asarray(values, dtype=float)))
+
+
+def rise_time(time, en, pg, vdd):
+    """Seconds from EN's rising half-supply crossing to PG's next one."""
+    half = np.asarray(vdd, dtype=float) / 2
+    start = crossing(time, en, half, name="EN")
+    return crossing(time, pg, half, after=start, name="PG") - start
+
+
+def cycle_count(time, clk, enable, pg, vdd):
+    """CLK rising edges after the enable edge, up to and including the PG edge."""
+    half = np.asarray(vdd, dtype=float) / 2
+    start = crossing(time, enable, half, name="the enable")
+    stop = crossing(time, pg, half, after=start, name="PG")
+    edges = crossings(time, clk, half)
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+# Integrals and means
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral of a trace from start to stop, interpolated at both ends."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    _check(time, values)
+    if not time[0] <= start <= stop <= time[-1]:
+        raise MeasureError(f"the window {start * 1e6:.4g} to {stop * 1e6:.4g} us lies outside the waveform "
+                           f"({time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(samples, points))
+
+
+def mean(time, values, start, stop):
+    if stop <= start:
+        raise MeasureError("an averaging window must have a positive length")
+    return integral(time, values, start, stop) / (stop - start)
+
+
+# Wake and cycle figures
+
+SETTLED_AT = 3.0e-6
+SETTLED_CYCLES = 10
+
+
+def wake_figures(time, en, pg, vout, vdd, ivdd, vbst, isub, fclk):
+    """The wake bench's figures. ivdd flows out of the supply and isub into the substrate, both positive."""
+    time = np.asarray(time, dtype=float)
+    vdd, ivdd = np.asarray(vdd, dtype=float), np.asarray(ivdd, dtype=float)
+    _check(time, en, pg, vout, vdd, ivdd, vbst, isub)
+    if not fclk > 0:
+        raise MeasureError(f"the clock frequency must be positive, not {fclk}")
+
+    half = vdd / 2
+    start = crossing(time, en, half, name="EN")
+    ready = crossing(time, pg, half, after=start, name="PG")
+    power = vdd * ivdd
+    supply_charge = integral(time, ivdd, start, ready)
+    if supply_charge <= 0:
+        raise MeasureError("no charge was drawn from the supply between EN and PG")
+
+    window = (SETTLED_AT - SETTLED_CYCLES / fclk, SETTLED_AT)
+    return {
+        "rise_us": (ready - start) * 1e6,
+        "vout_over_vdd_v": mean(time, np.asarray(vout) - vdd, *window),
+        "supply_power_mw": mean(time, power, *window) * 1e3,
+        "energy_nj": integral(time, power, start, ready) * 1e9,
+        "substrate_pc": 100 * integral(time, isub, start, ready) / supply_charge,
+        "vbst_v": mean(time, vbst, *window),
+    }
+
+
+PG_WITHIN = 1.0e-6
+PG_LOW_AFTER = 0.1e-6
+DISCHARGED_AFTER = 1.0e-6
+DISCHARGED_BELOW = 0.1
+
+
+def cycle_errors(time, en, pg, vout, vdd):
+    """The failures seen through enable, disable and a second enable, one line each."""
+    time = np.asarray(time, dtype=float)
+    half = _levels(time, vdd) / 2
+    _check(time, en, pg, vout)
+    first = crossing(time, en, half, name="EN")
+    disable = crossing(time, en, half, rising=False, after=first, name="EN")
+    second = crossing(time, en, half, after=disable, name="EN")
+    if second < disable + DISCHARGED_AFTER:
+        raise MeasureError(f"the second enable at {second * 1e6:.4g} us comes before the discharge check "
+                           f"at {(disable + DISCHARGED_AFTER) * 1e6:.4g} us")
+    rises = crossings(time, pg, half)
+    falls = crossings(time, pg, half, rising=False)
+    errors = []
+
+    if not _rose_within(time, rises, first):
+        errors.append(f"PG did not rise within 1 us of the first enable at {first * 1e6:.4g} us")
+
+    on = rises[(rises > first) & (rises < disable)]
+    glitches = falls[(falls > on[0]) & (falls < disable)] if len(on) else []
+    if len(glitches):
+        errors.append(f"PG fell while enabled at {glitches[0] * 1e6:.4g} us")
+
+    check = disable + PG_LOW_AFTER
+    if value_at(time, pg, check) > value_at(time, half, check):
+        errors.append(f"PG still high 0.1 us after the disable at {disable * 1e6:.4g} us")
+
+    level = value_at(time, vout, disable + DISCHARGED_AFTER)
+    if level >= DISCHARGED_BELOW:
+        errors.append(f"VOUT still at {level:.4g} V 1 us after the disable at {disable * 1e6:.4g} us")
+
+    if not _rose_within(time, rises, second):
+        errors.append(f"PG did not rise within 1 us of the second enable at {second * 1e6:.4g} us")
+    return errors
+
+
+def _rose_within(time, rises, edge):
+    if np.any((rises > edge) & (rises <= edge + PG_WITHIN)):
+        return True
+    if time[-1] < edge + PG_WITHIN:
+        raise MeasureError(f"the waveform ends at {time[-1] * 1e6:.4g} us, before PG can be judged "
+                           f"at {(edge + PG_WITHIN) * 1e6:.4g} us")
+    return False
+
+
+# Netlists
+
+KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+# The kit's other subcircuits hold no MOS of ours, so they end the descent.
+KIT_LEAVES = {
+    "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna", "ddnwpsub", "diodevdd_2kv", "diodevdd_4kv",
+    "diodevss_2kv", "diodevss_4kv", "dpantenna", "dpwdnw", "isolbox", "nmoscl_2", "nmoscl_4", "npn13g2",
+    "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "ntap1", "pnpmpa", "ptap1", "rhigh",
+    "rparasitic", "rppd", "rsil", "schottky_nbl1", "sg13_hv_svaricap",
+}
+
+GROUND = {"0", "gnd"}
+
+IGNORED_CARDS = {
+    ".ac", ".alter", ".alterparam", ".csparam", ".dc", ".disto", ".four", ".func", ".ic", ".meas", ".measure",
+    ".model", ".noise", ".nodeset", ".op", ".opt", ".option", ".options", ".param", ".plot", ".print", ".probe",
+    ".pss", ".pz", ".save", ".sens", ".sp", ".temp", ".tf", ".title", ".tran", ".width",
+}
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def parse_number(text):
+    """A SPICE number such as 2.4u, 1meg or 20ps."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+@dataclass(frozen=True)
+class Line:
+    text: str
+    path: Path
+    number: int
+
+    def fail(self, reason):
+        raise MeasureError(f"{self.path}:{self.number}: {reason}: {self.text[:120]}")
+
+
+def read_lines(path, title=False):
+    """The logical lines of one file, with comments removed and continuations joined."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: can't read the netlist ({error})") from None
+    lines = []
+    for number, physical in enumerate(text.splitlines(), 1):
+        if title and number == 1:
+            continue
+        stripped = physical.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        stripped = re.split(r"\s[$;](?:\s|$)", " " + stripped, maxsplit=1)[0].strip()
+        if not stripped:
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{path}:{number}: a continuation line with nothing to continue")
+            last = lines[-1]
+            lines[-1] = Line(f"{last.text} {stripped[1:].strip()}", last.path, last.number)
+        else:
+            lines.append(Line(stripped, path, number))
+    return lines
+
+
+def _tokens(text):
+    """Words of a card, keeping {..}, (..) and quoted expressions whole, with key=value joined."""
+    text = re.sub(r"\s*=\s*", "=", text)
+    words, word, depth, quote = [], "", 0, ""
+    for character in text:
+        if quote:
+            word += character
+            quote = "" if character == quote else quote
+        elif character in "'\"":
+            word += character
+            quote = character
+        elif character in "{(":
+            word += character
+            depth += 1
+        elif character in "})":
+            word += character
+            depth -= 1
+        elif character.isspace() and depth <= 0:
+            if word:
+                words.append(word)
+            word = ""
+        else:
+            word += character
+    if word:
+        words.append(word)
+    return words
+
+
+def _connections(line):
+    """Nodes and model of an X card: the words before its parameters."""
+    words = _tokens(line.text.lower())
+    names = []
+    for word in words[1:]:
+        if "=" in word or word == "params:":
+            break
+        names.append(word)
+    if len(names) < 2:
+        line.fail("an instance needs nodes and a subcircuit")
+    return words[0], names[:-1], names[-1]
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+@dataclass
+class _Subcircuit:
+    ports: list
+    body: list
+    line: Line
+
+
+class _Reader:
+    def __init__(self, root):
+        self.root = Path(root)
+        self.subcircuits = {}
+        self.top = []
+        self.globals = set(GROUND)
+        self.opened = []
+
+    def read(self, path, title=False):
+        path = Path(path).resolve()
+        if path in self.opened:
+            raise MeasureError(f"{path}: includes itself")
+        self.opened.append(path)
+        stream = iter(read_lines(path, title))
+        self.collect(stream, path)
+        self.opened.pop()
+
+    def include(self, line):
+        words = _tokens(line.text)
+        if len(words) != 2:
+            line.fail("an include needs exactly one file")
+        name = os.path.expandvars(words[1].strip("\"'"))
+        for folder in (line.path.parent, self.root):
+            candidate = Path(folder, name)
+            if candidate.is_file():
+                return candidate
+        line.fail("the included file is missing")
+
+    def collect(self, stream, path):
+        current = target = None
+        for line in stream:
+            words = _tokens(line.text)
+            card = words[0].lower()
+            if card in (".include", ".inc"):
+                if current is not None:
+                    line.fail("an include inside a subcircuit is not supported")
+                self.read(self.include(line))
+            elif card == ".lib":
+                if len(words) != 3:
+                    line.fail("only a call of a model library section is supported")
+            elif card == ".subckt":
+                if current is not None:
+                    line.fail("nested subcircuit definitions are not supported")
+                name, ports = _subcircuit_header(line)
+                current = name
+                # ngspice keeps the first definition of a subcircuit, so we do the same.
+                body = None if name in self.subcircuits else []
+                if body is not None:
+                    self.subcircuits[name] = _Subcircuit(ports, body, line)
+                target = body
+            elif card == ".ends":
+                if current is None:
+                    line.fail(".ends without .subckt")
+                current = target = None
+            elif card == ".global":
+                self.globals.update(word.lower() for word in words[1:])
+            elif card == ".control":
+                for inner in stream:
+                    if inner.text.split()[0].lower() == ".endc":
+                        break
+                else:
+                    line.fail(".control without .endc")
+            elif card == ".end":
+                break
+            elif card.startswith("."):
+                if card not in IGNORED_CARDS:
+                    line.fail(f"the card {card} is not understood here")
+            elif card[0] in "xm":
+                if current is None:
+                    self.top.append(line)
+                elif target is not None:
+                    target.append(line)
+            elif not card[0].isalpha():
+                line.fail("not a SPICE card")
+        if current is not None:
+            raise MeasureError(f"{path}: .subckt {current} has no .ends")
+
+    def devices(self):
+        found = []
+        self.expand(self.top, "", {}, [], found)
+        return found
+
+    def expand(self, lines, prefix, ports, stack, found):
+        def node(name):
+            if name in self.globals:
+                return name
+            if name in ports:
+                return ports[name]
+            return prefix + name
+
+        for line in lines:
+            if line.text[0].lower() == "m":
+                words = _tokens(line.text.lower())
+                if len(words) < 6:
+                    line.fail("a MOS needs four nodes and a model")
+                found.append(Mos(prefix + words[0], words[5], *map(node, words[1:5])))
+                continue
+
+            instance, nodes, model = _connections(line)
+            if model in KIT_MOS:
+                if len(nodes) != 4:
+                    line.fail(f"{model} needs four nodes (d g s b)")
+                found.append(Mos(prefix + instance, model, *map(node, nodes)))
+            elif model in KIT_LEAVES:
+                continue
+            elif model in self.subcircuits:
+                if model in stack:
+                    line.fail(f"subcircuit {model} instantiates itself")
+                definition = self.subcircuits[model]
+                if len(nodes) != len(definition.ports):
+                    line.fail(f"{model} has {len(definition.ports)} ports, the instance gives {len(nodes)}")
+                mapping = dict(zip(definition.ports, map(node, nodes)))
+                self.expand(definition.body, f"{prefix}{instance}.", mapping, [*stack, model], found)
+            else:
+                line.fail(f"unknown subcircuit {model}")
+
+
+def _subcircuit_header(line):
+    words = _tokens(line.text.lower())
+    if len(words) < 2:
+        line.fail("a subcircuit needs a name")
+    ports = []
+    for word in words[2:]:
+        if "=" in word or word == "params:":
+            break
+        ports.append(word)
+    return words[1], ports
+
+
+def flatten(deck, cells=None, root="."):
+    """Every MOS of a deck, with its nodes named as ngspice names them.
+
+    The cells file is read first, so its subcircuits win over those of the same name that the deck includes.
+    """
+    reader = _Reader(root)
+    if cells is not None:
+        reader.read(cells)
+    reader.read(deck, title=True)
+    found = reader.devices()
+    if not found:
+        raise MeasureError(f"{deck}: the circuit holds no MOS")
+    return found
+
+
+# Oxide stress
+
+@dataclass(frozen=True)
+class Stress:
+    volts: float
+    device: str
+    pair: str
+    time: float
+
+
+def device_nodes(devices):
+    """The nodes that oxide_stress needs, without ground."""
+    nodes = {node for device in devices for node in (device.drain, device.gate, device.source, device.bulk)}
+    return sorted(nodes - GROUND)
+
+
+def oxide_stress(devices, time, voltages):
+    """The largest gate-source, gate-drain or gate-bulk voltage of any MOS at any time point."""
+    time = np.asarray(time, dtype=float)
+    if not devices:
+        raise MeasureError("there is no MOS to judge")
+    zero = np.zeros_like(time)
+
+    def trace(name):
+        if name in GROUND:
+            return zero
+        if name not in voltages:
+            raise MeasureError(f"no waveform for node {name}")
+        return np.asarray(voltages[name], dtype=float)
+
+    _check(time, *(trace(node) for node in device_nodes(devices)))
+    worst = None
+    for device in devices:
+        gate = trace(device.gate)
+        for pair, other in (("gate-source", device.source), ("gate-drain", device.drain), ("gate-bulk", device.bulk)):
+            difference = np.abs(gate - trace(other))
+            index = int(np.argmax(difference))
+            if worst is None or difference[index] > worst.volts:
+                worst = Stress(float(difference[index]), device.name, pair, float(time[index]))
+    return worst
