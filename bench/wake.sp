@@ -23,7 +23,7 @@ BLOAD VOUT 0 I={iload}*min(1, max(v(vout), 0)/0.05)
 
 .tran 0.1n 3u uic
 .control
-save v(en) v(clk) v(pg) v(vout) v(vdd) i(vvdd) v(xdut.xpump.xboost.vbst) @q.xdut.xpump.xq1.qpnpmpa[ic] @q.xdut.xpump.xq2.qpnpmpa[ic] @q.xdut.xpump.xq3.qpnpmpa[ic]
+save v(en) v(clk) v(pg) v(vout) v(vdd) i(vvdd) v(xdut.xpump.xboost.vbst) v(xdut.p1) v(xdut.xpump.fb13) v(xdut.xpump.fb2) @q.xdut.xpump.xq1.qpnpmpa[ic] @q.xdut.xpump.xq2.qpnpmpa[ic] @q.xdut.xpump.xq3.qpnpmpa[ic]
 run
 let en = v(en)
 let clk = v(clk)
@@ -33,5 +33,8 @@ let vdd = v(vdd)
 let ivdd = -i(vvdd)
 let vbst = v(xdut.xpump.xboost.vbst)
 let isub = -(@q.xdut.xpump.xq1.qpnpmpa[ic] + @q.xdut.xpump.xq2.qpnpmpa[ic] + @q.xdut.xpump.xq3.qpnpmpa[ic])
-write wake.raw en clk pg vout vdd ivdd vbst isub
+let p1 = v(xdut.p1)
+let fb13 = v(xdut.xpump.fb13)
+let fb2 = v(xdut.xpump.fb2)
+write wake.raw en clk pg vout vdd ivdd vbst isub p1 fb13 fb2
 .endc

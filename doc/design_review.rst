@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - At ff_hot and 1.32 V the second transfer through S3 opens while node 2 is still rising from a gate that was reset to the old VOUT. With k = 0.8 the gate falls to about -1.4 V against 2 V at IN, so 3.4 V across the oxide.
      - Serious
      - The peak is budgeted as k VBST plus V(IN at the window) minus V(gate at its start). CB is sized for k near 0.6, and a window opens only after its rising plate has passed about 2/3 VDD (sense inverters on P1 and P2 in the clock generator).
-     - stress bench, row oxide_stress, with 20 ps steps through the first ten cycles of each enable.
+     - stress bench, row oxide_stress, with steps of at most 50 ps through the first ten cycles of each enable.
    * - R2
      - When node 1 dips below VDD early in the rise, S1's source junction into its well conducts. That junction is the emitter of a vertical pnp, which sends about half of its current to the substrate, and the MOS model shows none of it.
      - Serious
@@ -75,5 +75,5 @@ The plan was read by reviewers who had no part in it and got only the requiremen
    * - S2
      - A second enable about 1 us after disable finds VOUT near 0 V while the booster reservoir still holds about 2 VDD, so the first window pushes a gate down by the full k VBST against a low start. The stress of that wake-up can be larger than the first one's.
      - Serious
-     - The stress bench disables at 1.5 us and enables again at 2.5 us, and resolves the first ten cycles after each enable at 20 ps.
+     - The stress bench disables at 1.5 us and enables again at 2.5 us, and resolves the first ten cycles after each enable at steps of at most 50 ps.
      - stress bench, row oxide_stress.

@@ -4,10 +4,10 @@
 * latched doubler on its own complementary clock
 XCFLYA FLYA BCLK cap_cmim w=31.6u l=31.6u $ 1.5 pF, refills 0.5 pC a cycle with under 0.2 V of droop
 XCFLYB FLYB BCLK_B cap_cmim w=31.6u l=31.6u $ 1.5 pF, matches FLYA
-XMNA FLYA FLYB VDD VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ recharges the low flying node to VDD in a half period
-XMNB FLYB FLYA VDD VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ matches XMNA
-XMPA FLYA FLYB VBST VBST sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ passes the high flying node to VBST
-XMPB FLYB FLYA VBST VBST sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ matches XMPA
+XMNA FLYA FLYB VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ only about VDD of drive against a thick-oxide threshold near 0.85 V at ss_cold
+XMNB FLYB FLYA VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ matches XMNA
+XMPA FLYA FLYB VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ passes the high flying node to VBST, wide for the same reason
+XMPB FLYB FLYA VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matches XMPA
 XMPRE VDD VDD VBST VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge, VBST starts near VDD - Vt
 XCRES VBST VSS cap_cmim w=36.5u l=36.5u $ 2 pF reservoir, 0.1 V dip per window edge
 XCWB VBST VSS cparasitic c=20f $ VBST rail
@@ -28,6 +28,11 @@ XMLN1 SHIFT WINDOW VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9
 XMLN2 SHIFT_B WINDOW_B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ matches XMLN1
 XMLP1 SHIFT SHIFT_B VBST VBST sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, so the NMOS wins the flip
 XMLP2 SHIFT_B SHIFT VBST VBST sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XMLP1
+
+* The input edge couples through the NMOS overlap into whichever latch node is floating as its NMOS turns
+* off, and took it 0.47 V below ground, 2.9 V under VBST at the other PMOS. The load roughly halves that.
+XCSH SHIFT VSS cap_cmim w=2.58u l=2.58u $ 10 fF, more would load VBST
+XCSHB SHIFT_B VSS cap_cmim w=2.58u l=2.58u $ 10 fF
 
 * output stage on VBST
 XMOP FB SHIFT_B VBST VBST sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ lifts two bootstrap capacitors in about 1 ns

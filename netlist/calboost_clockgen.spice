@@ -75,6 +75,11 @@ XMBB3N BCLK_B BCLK_B2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p p
 XMBB3P BCLK_B BCLK_B2 VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
 
 * estimated wire loads
+XCWCLK CLK VSS cparasitic c=20f $ clock input route
+XCWEN EN VSS cparasitic c=5f $ enable input route
+XCWTEST TEST VSS cparasitic c=5f $ mode input route
+XCWSEQE SEQ_ENABLE VSS cparasitic c=5f $ sequencer route
+XCWSEQD SEQ_DISCHARGE VSS cparasitic c=5f $ sequencer route
 XCWP1 P1 VSS cparasitic c=40f $ driver to the array
 XCWP2 P2 VSS cparasitic c=40f $ driver to the array
 XCWA13 A13 VSS cparasitic c=10f $ to the booster

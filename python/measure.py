@@ -175,6 +175,43 @@ def wake_figures(time, en, pg, vout, vdd, ivdd, vbst, isub, fclk):
     }
 
 
+def guard_figures(time, p1, fb13, fb2, vbst, vdd, fclk):
+    """Least opening guard, closing guard and width of the transfer windows over the settled window, in ns.
+
+    A window is open while its boosted phase is below half of VBST. Window 13 must open after the P1 falling
+    edge that starts its half period and close before the next P1 rising edge; window 2 the other way round.
+    A guard is negative where the window overlaps the pumping edge. The ten periods end half a period before
+    the settled time, so that every window counted also closes inside the run.
+    """
+    time = np.asarray(time, dtype=float)
+    _check(time, p1, fb13, fb2, vbst)
+    if not fclk > 0:
+        raise MeasureError(f"the clock frequency must be positive, not {fclk}")
+    start, stop = SETTLED_AT - (SETTLED_CYCLES + 0.5) / fclk, SETTLED_AT - 0.5 / fclk
+    half_supply, half_boost = _levels(time, vdd) / 2, np.asarray(vbst, dtype=float) / 2
+    p1_rises, p1_falls = crossings(time, p1, half_supply), crossings(time, p1, half_supply, rising=False)
+    opening, closing, widths = [], [], []
+    for name, phase, first_edges, last_edges in (("FB13", fb13, p1_falls, p1_rises), ("FB2", fb2, p1_rises, p1_falls)):
+        opens = crossings(time, phase, half_boost, rising=False)
+        closes = crossings(time, phase, half_boost)
+        opens = opens[(opens >= start) & (opens < stop)]
+        if len(opens) == 0:
+            raise MeasureError(f"{name} opens no window between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+        for opened in opens:
+            later = closes[closes > opened]
+            if len(later) == 0:
+                raise MeasureError(f"the {name} window opened at {opened * 1e6:.4g} us never closes")
+            closed = later[0]
+            if len(first_edges) == 0 or len(last_edges) == 0:
+                raise MeasureError("P1 has no edges in the waveform")
+            before = first_edges[np.argmin(np.abs(first_edges - opened))]
+            after = last_edges[np.argmin(np.abs(last_edges - closed))]
+            opening.append(opened - before)
+            closing.append(after - closed)
+            widths.append(closed - opened)
+    return {"guard_open_ns": min(opening) * 1e9, "guard_close_ns": min(closing) * 1e9, "window_ns": min(widths) * 1e9}
+
+
 PG_WITHIN = 1.0e-6
 PG_LOW_AFTER = 0.1e-6
 DISCHARGED_AFTER = 1.0e-6

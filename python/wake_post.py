@@ -4,9 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-from measure import MeasureError, read_raw, wake_figures
+from measure import MeasureError, guard_figures, read_raw, wake_figures
 
 TRACES = ["en", "pg", "vout", "vdd", "ivdd", "vbst", "isub"]
+GUARD_TRACES = ["p1", "fb13", "fb2"]
 
 
 def main():
@@ -18,8 +19,9 @@ def main():
     except ValueError:
         sys.exit(f"wake_post: SIGNOFF_FCLK is not a number: {fclk!r}")
     try:
-        time, traces = read_raw(Path(folder, "wake.raw"), TRACES)
+        time, traces = read_raw(Path(folder, "wake.raw"), TRACES + GUARD_TRACES)
         figures = wake_figures(time, *(traces[name] for name in TRACES), fclk)
+        figures |= guard_figures(time, *(traces[name] for name in GUARD_TRACES), traces["vbst"], traces["vdd"], fclk)
     except MeasureError as error:
         sys.exit(f"wake_post: {error}")
     for name, value in figures.items():

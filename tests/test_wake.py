@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, integral, mean, wake_figures
+from test_guards import waves as guard_waves
 
 LN2 = math.log(2)
 VDD = 1.2
@@ -89,11 +90,16 @@ def test_post_prints_every_figure(root, tmp_path, write_raw, edge):
     traces = signals(edge)
     names = {"en": "v(en)", "pg": "v(pg)", "vout": "v(vout)", "vdd": "v(vdd)", "ivdd": "i(ivdd)",
              "vbst": "v(vbst)", "isub": "i(isub)"}
+    guards = guard_waves(TIME)
+    traces |= dict(zip(("p1", "fb13", "fb2"), guards))
+    names |= {"p1": "v(p1)", "fb13": "v(fb13)", "fb2": "v(fb2)"}
     write_raw(tmp_path / "wake.raw", TIME, {names[name]: values for name, values in traces.items()})
     done = run_post(root, tmp_path, SIGNOFF_FCLK="25000000.0", SIGNOFF_VDD="1.2")
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(printed) == set(expected())
+    assert set(printed) == set(expected()) | {"guard_open_ns", "guard_close_ns", "window_ns"}
+    assert float(printed["guard_open_ns"]) == pytest.approx(2.0, abs=0.01)
+    assert float(printed["guard_close_ns"]) == pytest.approx(3.0, abs=0.01)
     for name, value in expected().items():
         assert float(printed[name]) == pytest.approx(value, rel=1e-3), name
 
