@@ -2,14 +2,14 @@
 
 .subckt calboost_booster VDD VSS BCLK BCLK_B A13 A2 FB13 FB2 FB13_DONE FB2_DONE
 * latched doubler on its own complementary clock
-XCFLYA FLYA BCLK cap_cmim w=31.6u l=31.6u $ 1.5 pF, refills 0.5 pC a cycle with under 0.2 V of droop
+XCFLYA FLYA BCLK cap_cmim w=31.6u l=31.6u $ 1.5 pF, three times the 0.5 pC drawn from VBST each cycle
 XCFLYB FLYB BCLK_B cap_cmim w=31.6u l=31.6u $ 1.5 pF, matches FLYA
 XMNA FLYA FLYB VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ only about VDD of drive against a thick-oxide threshold near 0.85 V at ss_cold
 XMNB FLYB FLYA VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ matches XMNA
 XMPA FLYA FLYB VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ passes the high flying node to VBST, wide for the same reason
 XMPB FLYB FLYA VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matches XMPA
 XMPRE VDD VDD VBST VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge, VBST starts near VDD - Vt
-XCRES VBST VSS cap_cmim w=36.5u l=36.5u $ 2 pF reservoir, 0.1 V dip per window edge
+XCRES VBST VSS cap_cmim w=36.5u l=36.5u $ 2 pF reservoir, keeps the ripple under 0.1 V
 XCWB VBST VSS cparasitic c=20f $ VBST rail
 
 * window 13 driver

@@ -18,9 +18,37 @@ The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS dev
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet), simulated by `signoff` in the run named beside it. Nothing here comes from the model, which is not written yet.
+Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet), simulated by `signoff run signoff/calboost.toml` in CI, in the bench and at the conditions named beside it. Nothing here comes from the model, which is not written yet. The specification takes rise time and oxide stress on the extracted pump core, which is not drawn yet, so those two figures stand on the schematic until it is.
 
-RESULTS_TABLE
+| Row (specification) | Limit | tt | ss_cold | ff_hot | Run (bench, conditions) |
+|---|---|---|---|---|---|
+| Rise time, enable to power-good | at most 1.0 us | 0.442 us | 0.702 us | 0.357 us | wake, each corner at 1.08 V |
+| Output minus supply at 2 uA | at least 1.6 V | 2.060 V | 1.870 V | 2.066 V | wake, each corner at 1.08 V |
+| Supply power | at most 0.3 mW | 0.129 mW | | | wake, tt at 1.2 V and 27 C |
+| Largest oxide voltage | at most 3.0 V | 2.647 V | 2.644 V | 2.644 V | stress, each corner at 1.32 V |
+| Power-good threshold, mean -3 sigma to mean +3 sigma | 2.4 to 2.6 V | 2.474 to 2.539 V | 2.476 to 2.540 V | 2.473 to 2.539 V | detector, 30 mismatch samples a corner |
+| Self-test count error | at most 1 | 0 (count 8) | 0 (count 18) | 0 (count 6) | selftest, each corner |
+| Whole-circuit errors | 0 | 0 | 0 | 0 | cycle, each corner |
+| Supply settled to power-good | at most 1.0 us | 0.102 us | 0.545 us | 0 (PG before the ramp ended) | startup, each corner |
+| Model rise time against transistors | at most 10% | not built | not built | not built | model bench not written yet |
+| Rise time (stretch) | at most 0.5 us | 0.442 us | 0.702 us, missed | 0.357 us | wake, each corner at 1.08 V |
+| Wake energy (stretch) | at most 0.4 nJ | 0.224 nJ | | | wake, tt at 1.2 V and 27 C |
+
+The wake bench also prints figures that no row judges. They come from the same runs.
+
+| Figure | tt, 1.08 V | tt, 1.2 V | ss_cold, 1.08 V | ff_hot, 1.08 V |
+|---|---|---|---|---|
+| VBST, settled (2 VDD would be 2.16 or 2.4 V) | 1.914 V | 2.126 V | 1.801 V | 1.908 V |
+| Charge lost to the substrate pnp, enable to PG | 8.6% | 10.3% | 3.6% | 15.2% |
+| Least opening guard, P1 edge to window | 1.78 ns | 1.47 ns | 2.02 ns | 1.83 ns |
+| Least closing guard, window to P1 edge | 2.32 ns | 1.71 ns | 2.68 ns | 1.98 ns |
+| Least window width | 15.8 ns | 16.8 ns | 15.2 ns | 16.1 ns |
+
+The detector's delay on a 100 mV step over the threshold was 17 to 27 ns at tt, 21 to 33 ns at ss_cold and 14 to 23 ns at ff_hot over the 30 samples, and its hysteresis 55 to 66 mV, 28 to 44 mV and 92 to 103 mV (detector bench, unjudged figures).
+
+![VOUT and PG waking at tt](doc/wake_tt.png)
+
+The plot is drawn from the wake run at tt, 1.2 V and 27 C by `python/plot_wake.py`.
 
 The rows that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
