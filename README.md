@@ -62,7 +62,7 @@ It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Veril
 |---|---|
 | `make wake` | the whole circuit waking at tt: prints rise time, output level and supply power, and writes `doc/wake_tt.png` |
 | `make test` | the pytest tests of the sizing script and the measurements |
-| `make signoff` | `signoff run signoff/calboost.toml`, every bench at every corner (about 30 minutes on 8 cores) |
+| `make signoff` | `signoff run signoff/calboost.toml`, every bench at every corner (the last two CI runs took 14 and 18 minutes on 8 cores) |
 
 CI (`.ci/run`) runs `make test`, then the whole `signoff run`, then prints `signoff/pending`.
 
