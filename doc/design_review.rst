@@ -31,7 +31,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - At ss_cold the thick-oxide level shifters are about five times slower than at ff_hot, so with open-loop guards a window would still be open when its node falls one VDD.
      - Serious
      - The pumping phase turns only after the closing window's boosted phase is back within a threshold of VBST, as FB13_DONE and FB2_DONE report from each driver, so the shifter's delay sits inside the loop.
-     - row output_over_supply at ss_cold, and the guard check of both edges at the three corners (run by hand so far, see the datasheet).
+     - row output_over_supply at ss_cold, and the wake bench's guard figures guard_open_ns, guard_close_ns and window_ns at the three corners (printed, not judged by a row).
    * - R5
      - Two synchronising flip-flops add two to the sequencer's count, an error of 2 against a limit of 1.
      - Serious

@@ -37,7 +37,7 @@ XBOOST VDD VSS BCLK BCLK_B A13 A2 FB13 FB2 FB13_DONE FB2_DONE calboost_booster
 * estimated wire loads
 XCW1 N1 VSS cparasitic c=25f $ node 1 across the array
 XCW2 N2 VSS cparasitic c=25f $ node 2 across the array
-XCWP1 P1 VSS cparasitic c=110f $ bottom plates of C1 and their feed
-XCWP2 P2 VSS cparasitic c=110f $ bottom plates of C2 and their feed
+XCWP1 P1 VSS cparasitic c=110f $ bottom plates of C1 and the strap across the array
+XCWP2 P2 VSS cparasitic c=110f $ bottom plates of C2 and the strap across the array
 XCWO VOUT VSS cparasitic c=30f $ output to the load switch
 .ends calboost_pump

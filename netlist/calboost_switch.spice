@@ -2,7 +2,7 @@
 
 .subckt calboost_switch IN OUT FB AUX
 * pass device, well on OUT
-XMPASS OUT GATE IN OUT sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ about 400 Ohm at 1.3 V drive, moves 2/3 of a transfer in 12 ns
+XMPASS OUT GATE IN OUT sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ about 400 Ohm at 1.3 V drive, a transfer settles well inside a 12 ns window
 
 * gate reset to OUT outside the window
 XMAUX GATE AUX OUT OUT sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ resets the gate in a few ns, small so the boost loses little

@@ -190,6 +190,9 @@ def guard_figures(time, p1, fb13, fb2, vbst, vdd, fclk):
     start, stop = SETTLED_AT - (SETTLED_CYCLES + 0.5) / fclk, SETTLED_AT - 0.5 / fclk
     half_supply, half_boost = _levels(time, vdd) / 2, np.asarray(vbst, dtype=float) / 2
     p1_rises, p1_falls = crossings(time, p1, half_supply), crossings(time, p1, half_supply, rising=False)
+    if len(p1_rises) == 0 or len(p1_falls) == 0:
+        raise MeasureError("P1 has no edges in the waveform")
+    quarter = 0.25 / fclk
     opening, closing, widths = [], [], []
     for name, phase, first_edges, last_edges in (("FB13", fb13, p1_falls, p1_rises), ("FB2", fb2, p1_rises, p1_falls)):
         opens = crossings(time, phase, half_boost, rising=False)
@@ -202,10 +205,12 @@ def guard_figures(time, p1, fb13, fb2, vbst, vdd, fclk):
             if len(later) == 0:
                 raise MeasureError(f"the {name} window opened at {opened * 1e6:.4g} us never closes")
             closed = later[0]
-            if len(first_edges) == 0 or len(last_edges) == 0:
-                raise MeasureError("P1 has no edges in the waveform")
             before = first_edges[np.argmin(np.abs(first_edges - opened))]
             after = last_edges[np.argmin(np.abs(last_edges - closed))]
+            # Pairing by the nearest edge is only sound within a quarter period.
+            if abs(opened - before) > quarter or abs(after - closed) > quarter:
+                raise MeasureError(f"the {name} window at {opened * 1e6:.4g} us has no P1 edge within a quarter "
+                                   "period of its opening or closing")
             opening.append(opened - before)
             closing.append(after - closed)
             widths.append(closed - opened)

@@ -73,3 +73,8 @@ def test_run_ending_inside_a_window():
     p1, fb13, fb2 = waves()
     found = guard_figures(TIME[inside], p1[inside], fb13[inside], fb2[inside], np.full(np.count_nonzero(inside), VBST), VDD, FCLK)
     assert found["guard_open_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_window_far_from_any_edge_fails():
+    with pytest.raises(MeasureError, match="quarter"):
+        figures(open13=12e-9, close13=-4e-9)
