@@ -25,3 +25,39 @@ ci:
 
 clean:
 	rm -rf build
+
+# Outside CI: the crossings of the ranges that CI's corners leave out, and a mismatch run of the wake bench
+SIM_CORES ?= 2
+CROSSING_CORNERS := ss_hot ff_hot_low ss_passive ff_passive
+CROSSINGS_OUT := build/crossings
+MISMATCH_OUT := build/mismatch
+CROSSINGS_SIM = signoff sim bench/crossings.toml wake detector cycle --corner $(corner) --samples 0 -j $(SIM_CORES) --out $(CROSSINGS_OUT)/$(corner)
+STRESS_SIM := signoff sim bench/crossings.toml stress --corner ss_passive -j $(SIM_CORES) --out $(CROSSINGS_OUT)/stress_ss_passive
+MISMATCH_SIM := signoff sim bench/mismatch.toml wake --corner ss_cold --samples 10 -j $(SIM_CORES) --out $(MISMATCH_OUT)/wake_ss_cold
+
+.PHONY: crossings mismatch
+
+# One sim a corner, because a run that fails voids its rows' values at every corner of that sim.
+# The record is written even when a run fails, and the target then fails.
+crossings mismatch: SHELL := /bin/bash
+
+# pipefail keeps a failed sim failed through tee.
+crossings mismatch: .SHELLFLAGS := -o pipefail -c
+
+crossings: setup layout
+	mkdir -p $(CROSSINGS_OUT)
+	status=0; \
+	$(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS_SIM) 2>&1 | tee $(CROSSINGS_OUT)/$(corner).log || status=1;) \
+	$(STRESS_SIM) 2>&1 | tee $(CROSSINGS_OUT)/stress_ss_passive.log || status=1; \
+	$(PYTHON) python/run_record.py --target crossings --to doc/crossings.md \
+		$(foreach corner,$(CROSSING_CORNERS),--run $(CROSSINGS_OUT)/$(corner) "$(CROSSINGS_SIM)") \
+		--run $(CROSSINGS_OUT)/stress_ss_passive "$(STRESS_SIM)" || status=1; \
+	exit $$status
+
+mismatch: setup layout
+	mkdir -p $(MISMATCH_OUT)
+	status=0; \
+	$(MISMATCH_SIM) 2>&1 | tee $(MISMATCH_OUT)/wake_ss_cold.log || status=1; \
+	$(PYTHON) python/run_record.py --target mismatch --to doc/mismatch.md \
+		--run $(MISMATCH_OUT)/wake_ss_cold "$(MISMATCH_SIM)" || status=1; \
+	exit $$status

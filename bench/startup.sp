@@ -18,10 +18,15 @@ CLOAD VOUT 0 {cload}
 BLOAD VOUT 0 I={iload}*min(1, max(v(vout), 0)/0.05)
 
 .tran 0.1n 2.5u uic
-.save v(pg) v(vout)
+.save v(pg) v(vout) v(xdut.xpump.xboost.vbst)
 
 * A PG that rose during the ramp and stayed high counts as zero. A PG low at the end fails.
 .meas tran pg_rise when v(pg)={vdd/2} rise=last
 .meas tran pg_end find v(pg) at=2.5u
 .meas tran vout_end find v(vout) at=2.5u
 .meas tran pgood_us param='pg_end > vdd/2 ? max(pg_rise - 1u, 0)*1e6 : 100'
+
+* Doubler start-up from zero: VBST past 1.5 VDD, counted from the supply settling as pgood_us is.
+.meas tran vbst_cross when v(xdut.xpump.xboost.vbst)={1.5*vdd} rise=1
+.meas tran vbst_end find v(xdut.xpump.xboost.vbst) at=2.5u
+.meas tran vbst_ready_us param='max(vbst_cross - 1u, 0)*1e6'

@@ -1,6 +1,6 @@
 * calboost_booster: clock doubler and boosted window drivers
 
-.subckt calboost_booster VDD VSS BCLK BCLK_B A13 A2 FB13 FB2 FB13_DONE FB2_DONE
+.subckt calboost_booster VDD VSS BCLK BCLK_B ENABLE A13 A2 FB13 FB2 FB13_DONE FB2_DONE
 * latched doubler on its own complementary clock
 XCFLYA FLYA BCLK cap_cmim w=31.6u l=31.6u $ 1.5 pF, three times the 0.5 pC drawn from VBST each cycle
 XCFLYB FLYB BCLK_B cap_cmim w=31.6u l=31.6u $ 1.5 pF, matches FLYA
@@ -8,7 +8,14 @@ XMNA FLYA FLYB VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.1
 XMNB FLYB FLYA VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ matches XMNA
 XMPA FLYA FLYB VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ passes the high flying node to VBST, wide for the same reason
 XMPB FLYB FLYA VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matches XMPA
-XMPRE VDD VDD VBST VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge, VBST starts near VDD - Vt
+
+* Idle precharge. VBST and both flying nodes sit at VDD while disabled, so the first window already
+* swings a full VDD and the doubler latches in its first cycle.
+XIIDLE ENABLE IDLE VDD VSS calboost_booster_inv
+XDRVPRE VDD VSS VBST IDLE PRECHARGE_B PRECHARGE_DONE calboost_booster_driver
+XMPV VBST PRECHARGE_B VDD VBST sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 pF in well under 1 us of idle
+XMPFA FLYA PRECHARGE_B VDD VBST sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ flying node A
+XMPFB FLYB PRECHARGE_B VDD VBST sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ flying node B
 XCRES VBST VSS cap_cmim w=36.5u l=36.5u $ 2 pF reservoir, keeps the ripple under 0.1 V
 XCWB VBST VSS cparasitic c=20f $ VBST rail
 
@@ -49,3 +56,8 @@ XMB1N DONE_B DONE_RAW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMB2P DONE DONE_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the clock generator
 XMB2N DONE DONE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends calboost_booster_driver
+
+.subckt calboost_booster_inv A Y VDD VSS
+XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends calboost_booster_inv

@@ -33,8 +33,19 @@ XNPH2 PHASE_CLK_B FB13_DONE PHASE_RESET_B VDD VSS calboost_clockgen_nand2 wn=0.6
 XNPH3 PHASE_SET_B PHASE_B PHASE VDD VSS calboost_clockgen_nand2 wn=0.6u wp=0.6u
 XNPH4 PHASE_RESET_B PHASE PHASE_B VDD VSS calboost_clockgen_nand2 wn=0.6u wp=0.6u
 
+* Phase gap. Each plate rises only once the other is down, so node 2 falls while node 1 is still low
+* and S2's auxiliary device can take G2 down to node 2's new level before node 1 rises.
+XID1 P1 P1_DOWN_B1 VDD VSS calboost_clockgen_inv wn=1.5u wp=0.3u $ threshold lowered toward VDD/3
+XID1B P1_DOWN_B1 P1_DOWN_B2 VDD VSS calboost_clockgen_inv wn=0.3u wp=0.6u
+XID1C P1_DOWN_B2 P1_DOWN VDD VSS calboost_clockgen_inv wn=0.3u wp=0.6u
+XCD1 P1_DOWN_B2 VSS cap_cmim w=4u l=4u
+XID2 P2 P2_DOWN_B1 VDD VSS calboost_clockgen_inv wn=1.5u wp=0.3u $ threshold lowered toward VDD/3
+XID2B P2_DOWN_B1 P2_DOWN_B2 VDD VSS calboost_clockgen_inv wn=0.3u wp=0.6u
+XID2C P2_DOWN_B2 P2_DOWN VDD VSS calboost_clockgen_inv wn=0.3u wp=0.6u
+XCD2 P2_DOWN_B2 VSS cap_cmim w=4u l=4u
+
 * P1 driver, tapered for 8 pF
-XNP1 RUN PHASE_B P1_B VDD VSS calboost_clockgen_nand2 wn=0.8u wp=0.8u
+XNP1 RUN PHASE_B P2_DOWN P1_B VDD VSS calboost_clockgen_nand3 wn=1.2u wp=0.8u
 XIP1A P1_B P1_1 VDD VSS calboost_clockgen_inv wn=1.2u wp=2.8u
 XMP1BN P1_2 P1_1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMP1BP P1_2 P1_1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
@@ -42,7 +53,7 @@ XMP1CN P1 P1_2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6
 XMP1CP P1 P1_2 VDD VDD sg13_lv_pmos w=56u l=0.13u ng=16 as=11.69p ad=10.64p ps=69.68u pd=62.08u $ matches the pull-down
 
 * P2 driver, tapered for 8 pF
-XNP2 RUN PHASE P2_B VDD VSS calboost_clockgen_nand2 wn=0.8u wp=0.8u
+XNP2 RUN PHASE P1_DOWN P2_B VDD VSS calboost_clockgen_nand3 wn=1.2u wp=0.8u
 XIP2A P2_B P2_1 VDD VSS calboost_clockgen_inv wn=1.2u wp=2.8u
 XMP2BN P2_2 P2_1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMP2BP P2_2 P2_1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
@@ -100,3 +111,12 @@ XMNB MID B VSS VSS sg13_lv_nmos w=wn l=0.13u ng=1 as='wn*0.34u' ad='wn*0.34u' ps
 XMPA Y A VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
 XMPB Y B VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
 .ends calboost_clockgen_nand2
+
+.subckt calboost_clockgen_nand3 A B C Y VDD VSS wn=0.9u wp=0.6u
+XMNA Y A MID1 VSS sg13_lv_nmos w=wn l=0.13u ng=1 as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)'
+XMNB MID1 B MID2 VSS sg13_lv_nmos w=wn l=0.13u ng=1 as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)'
+XMNC MID2 C VSS VSS sg13_lv_nmos w=wn l=0.13u ng=1 as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)'
+XMPA Y A VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
+XMPB Y B VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
+XMPC Y C VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
+.ends calboost_clockgen_nand3

@@ -217,6 +217,35 @@ def guard_figures(time, p1, fb13, fb2, vbst, vdd, fclk):
     return {"guard_open_ns": min(opening) * 1e9, "guard_close_ns": min(closing) * 1e9, "window_ns": min(widths) * 1e9}
 
 
+def switch_drive(time, gate, source_side, drain_side, phase, vbst, fclk, name="the switch"):
+    """Least source-gate drive of a bootstrapped switch over the settled window, in volts.
+
+    A window is open while the switch's boosted phase is below half of VBST. The drive of one window is the
+    mean, over the open window, of the higher of the two channel terminals less the gate. The same ten periods
+    as the guard figures are judged.
+    """
+    time = np.asarray(time, dtype=float)
+    _check(time, gate, source_side, drain_side, phase, vbst)
+    if not fclk > 0:
+        raise MeasureError(f"the clock frequency must be positive, not {fclk}")
+    start, stop = SETTLED_AT - (SETTLED_CYCLES + 0.5) / fclk, SETTLED_AT - 0.5 / fclk
+    half_boost = np.asarray(vbst, dtype=float) / 2
+    opens = crossings(time, phase, half_boost, rising=False)
+    closes = crossings(time, phase, half_boost)
+    opens = opens[(opens >= start) & (opens < stop)]
+    if len(opens) == 0:
+        raise MeasureError(f"{name} opens no window between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+    drive = np.maximum(np.asarray(source_side, dtype=float), np.asarray(drain_side, dtype=float)) - gate
+    least = None
+    for opened in opens:
+        later = closes[closes > opened]
+        if len(later) == 0:
+            raise MeasureError(f"the window of {name} opened at {opened * 1e6:.4g} us never closes")
+        value = mean(time, drive, opened, later[0])
+        least = value if least is None else min(least, value)
+    return least
+
+
 PG_WITHIN = 1.0e-6
 PG_LOW_AFTER = 0.1e-6
 DISCHARGED_AFTER = 1.0e-6
@@ -522,6 +551,11 @@ def _subcircuit_header(line):
             break
         ports.append(word)
     return words[1], ports
+
+
+def defined_subcircuits(path):
+    """Names of the subcircuits that one netlist file defines, in lower case."""
+    return {_subcircuit_header(line)[0] for line in read_lines(path) if line.text.split()[0].lower() == ".subckt"}
 
 
 def flatten(deck, cells=None, root="."):

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, device_nodes, flatten, oxide_stress, parse_number, read_raw
+from measure import MeasureError, defined_subcircuits, device_nodes, flatten, oxide_stress, parse_number, read_raw
 
 HANG_GUARD_SECONDS = 50 * 60
 FAILURES = re.compile(r"^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b|error:)|Timestep too small|simulation\(s\) aborted|"
@@ -120,6 +120,8 @@ def main(argv=None):
     parser.add_argument("--fine", type=parse_window, action="append", default=[], metavar="START:STOP",
                         help="a window simulated with steps of at most --step")
     parser.add_argument("--step", type=parse_step, help="the largest time step inside a fine window")
+    parser.add_argument("--cell", action="append", default=[], metavar="NAME",
+                        help="a subcircuit that the sign-off netlist must define, such as the drawn core")
     arguments = parser.parse_args(argv)
     if arguments.fine and arguments.step is None:
         parser.error("--fine needs --step")
@@ -135,6 +137,10 @@ def main(argv=None):
         for path in (arguments.deck, header, netlist):
             if not path.is_file():
                 raise StressError(f"{path}: no such file")
+        defined = defined_subcircuits(netlist)
+        missing = [name for name in arguments.cell if name.lower() not in defined]
+        if missing:
+            raise StressError(f"{netlist} defines no {', '.join(missing)}, so the run would judge another view")
         devices = flatten(arguments.deck, cells=netlist, root=root)
         nodes = device_nodes(devices)
         title = f"* stress run of {arguments.deck} at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}"

@@ -49,7 +49,7 @@ def test_script_prints_the_results(root):
 
 def test_pump_capacitors_match_the_sizing(root):
     stages = {1: 0.0, 2: 0.0}
-    for line in read_lines(root / "netlist" / "calboost_pump.spice"):
+    for line in read_lines(root / "netlist" / "calboost_pump_core.spice"):
         match = re.match(r"xc([12])_\w+$", line.text.split()[0], re.I)
         if not match:
             continue

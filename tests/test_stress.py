@@ -180,3 +180,18 @@ def test_fine_window_needs_a_step(root, tmp_path):
     done = run_stress(root, tmp_path, environment, "--fine", "0:300n")
     assert done.returncode != 0
     assert "--step" in done.stderr
+
+
+def test_required_cell_present(root, tmp_path):
+    environment = stress_project(tmp_path)
+    done = run_stress(root, tmp_path, environment, "--cell", "leaf")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("max_oxide_v = ")
+
+
+def test_required_cell_missing_fails(root, tmp_path):
+    environment = stress_project(tmp_path)
+    done = run_stress(root, tmp_path, environment, "--cell", "leaf", "--cell", "calboost_pump_core")
+    assert done.returncode != 0
+    assert "calboost_pump_core" in done.stderr
+    assert "max_oxide_v" not in done.stdout

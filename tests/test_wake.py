@@ -93,11 +93,19 @@ def test_post_prints_every_figure(root, tmp_path, write_raw, edge):
     guards = guard_waves(TIME)
     traces |= dict(zip(("p1", "fb13", "fb2"), guards))
     names |= {"p1": "v(p1)", "fb13": "v(fb13)", "fb2": "v(fb2)"}
+    # steady pump nodes and gates, so each switch's drive is its higher terminal less its gate
+    levels = {"n1": 2.0, "n2": 3.0, "g1": 0.5, "g2": 1.8, "g3": 2.0}
+    traces |= {name: np.full_like(TIME, level) for name, level in levels.items()}
+    names |= {name: f"v({name})" for name in levels}
     write_raw(tmp_path / "wake.raw", TIME, {names[name]: values for name, values in traces.items()})
     done = run_post(root, tmp_path, SIGNOFF_FCLK="25000000.0", SIGNOFF_VDD="1.2")
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(printed) == set(expected()) | {"guard_open_ns", "guard_close_ns", "window_ns"}
+    assert set(printed) == set(expected()) | {"guard_open_ns", "guard_close_ns", "window_ns",
+                                              "drive_s1_v", "drive_s2_v", "drive_s3_v"}
+    assert float(printed["drive_s1_v"]) == pytest.approx(2.0 - 0.5, abs=0.01)
+    assert float(printed["drive_s2_v"]) == pytest.approx(3.0 - 1.8, abs=0.01)
+    assert float(printed["drive_s3_v"]) == pytest.approx(VDD + 2.0 * (1 - math.exp(-2.8e-6 / VOUT_TAU)) - 2.0, abs=0.01)
     assert float(printed["guard_open_ns"]) == pytest.approx(2.0, abs=0.01)
     assert float(printed["guard_close_ns"]) == pytest.approx(3.0, abs=0.01)
     for name, value in expected().items():
