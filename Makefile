@@ -61,3 +61,8 @@ mismatch: setup layout
 	$(PYTHON) python/run_record.py --target mismatch --to doc/mismatch.md \
 		--run $(MISMATCH_OUT)/wake_ss_cold "$(MISMATCH_SIM)" || status=1; \
 	exit $$status
+
+# Layout picture for the documents
+.PHONY: layout-plot
+layout-plot: setup layout
+	$(PYTHON) layout/plot_layout.py build/layout/calboost_pump_core.gds doc/pump_core_layout.png --width 700

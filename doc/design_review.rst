@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and recomputed its budgets. The table keeps each fault that they could show, how the design answers it, and the run that covers it. Bench names are those of ``signoff/calboost.toml``.
+The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and recomputed its budgets. The table keeps each fault that they could show, how the design answers it, and the run that covers it. R1 to R11 come from the first review, R12 to R18 from the review of the plan's second version, and S1 and S2 from a second reading of the plan against the specification. Bench names are those of ``signoff/calboost.toml`` and ``signoff/calboost_pump_core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -67,13 +67,75 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - Minor
      - The divider is about 2 MOhm at typical and is counted at its corner value as pump load.
      - row output_over_supply at ff_hot (every corner at 1.08 V).
+   * - R12
+     - Once the core is drawn, every bench simulates its extracted netlist, so a slip planted in the core's schematic (C1 and C2 halved, say) moves no figure and can't be the fault that moves the model.
+     - Serious
+     - The model-moving fault goes in a block that stays schematic and sets R_EQ or the gain, such as a doubler flying capacitor or the P1 driver's last stage.
+     - not built yet: the fault comes with the model and is listed in signoff/pending.
+   * - R13
+     - S1 and S2 started their windows well above OUT (0.83 and 0.79 V of drive at tt and 1.2 V against 1.40 V for S3), and a reset phase for S2 that went to 0 V would overstress its auxiliary device.
+     - Serious
+     - The pumping plates now have a gap, each rising only after the other has fallen, so S2's auxiliary device (gated by node 1) takes G2 down to node 2's low level. S1 and S2 have 4 um auxiliary devices. S3 keeps node 2, and its wake-up peak stays in the oxide budget. See the failure note on the gate reset.
+     - wake bench figures drive_s1_v, drive_s2_v, drive_s3_v (1.33, 1.19, 1.41 V at tt and 1.2 V on the schematic core), and row oxide_stress through both enables of the stress bench.
+   * - R14
+     - The oxide row's worst case, slow transistors at -40 C and 1.32 V with the high MIM corner, where k is largest, was run nowhere.
+     - Serious
+     - The crossings run the stress bench there. With the reset repaired it gave 2.58 V on the extracted core (2.63 V on the schematic core), 0.42 V under the limit, so no own row was added.
+     - ``make crossings``, recorded in doc/crossings.md.
+   * - R15
+     - The core holds PMOS in wells, n-taps, MIM units and a p+ ring, so LU.b has no N+ area to judge there and would pass with the ring missing.
+     - Serious
+     - layout/rule_check.py prints how many N+ areas and line pairs it judged (0 and 57 on the core), the README says that LU.b is vacuous on the core, and its tests draw geometry on both sides of every bound.
+     - rows latchup_tie_distance and wide_metal_spacing of calboost_pump_core.toml, and tests/test_rule_check.py.
+   * - R16
+     - The pnpMPA well parasitics were placed in the pump and again in the benches, which would double the substrate loss.
+     - Minor
+     - Only calboost_pump holds them. Their emitter areas (7.2 um2, 42.88 um) are the pass devices' IN junctions as extracted from the drawn core.
+     - wake bench figure substrate_pc.
+   * - R17
+     - A layout fault could reuse the clean GDS, and the new drive figures probe nets inside the core.
+     - Minor
+     - The layout fault's entry rebuilds the layout with ``make layout``, and G1, G2 and G3 are labelled in the core's top cell.
+     - the merged_switch_wells fault of calboost_pump_core.toml, caught by lvs.
+   * - R18
+     - The stress and selftest command benches took their netlists from cell lists that named the schematic switch.
+     - Minor
+     - Both list calboost_pump_core, and the stress script stops when its netlist defines no calboost_pump_core.
+     - row oxide_stress, and tests/test_stress.py.
    * - S1
-     - The drawn pump core is never checked. A swapped bootstrap connection or heavy wiring on node 2 would still pass, because rise time and oxide stress come from the schematic core.
+     - The drawn pump core was never checked. A swapped bootstrap connection or heavy wiring on node 2 would still pass, because rise time and oxide stress came from the schematic core.
      - Serious
-     - Not built yet. When the core is drawn, it gets a configuration of kind analog with DRC and LVS, and the wake and stress benches load its extracted netlist and fail where it is missing.
-     - listed in signoff/pending until the core is drawn.
+     - The core is drawn and has a configuration of kind analog with DRC, LVS, extraction and the rise-time row. In calboost.toml the core has its layout key, so every whole-circuit bench, stress and selftest included, simulates the extracted core.
+     - calboost_pump_core.toml (drc, lvs, pex, rise_time) and every row of calboost.toml.
    * - S2
-     - A second enable about 1 us after disable finds VOUT near 0 V while the booster reservoir still holds about 2 VDD, so the first window pushes a gate down by the full k VBST against a low start. The stress of that wake-up can be larger than the first one's.
+     - A second enable about 1 us after disable finds VOUT near 0 V while the booster reservoir still holds about 2 VDD, so the first window pushes a gate down by the full k VBST against a low start.
      - Serious
-     - The stress bench disables at 1.5 us and enables again at 2.5 us, and resolves the first ten cycles after each enable at steps of at most 50 ps.
+     - The stress bench disables at 1.5 us and enables again at 2.5 us, and resolves the first ten cycles after each enable at steps of at most 50 ps. Since the booster precharge was added, the reservoir returns to VDD at every disable, so the case can no longer arise, and the bench keeps it.
      - stress bench, row oxide_stress.
+
+Repairs after the first whole circuit
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Repair
+     - What was done
+     - Run that shows it
+   * - Gate reset
+     - Phase gap in the clock generator and 4 um auxiliary devices on S1 and S2 (failure note on the gate reset).
+     - wake drive figures, before 0.83, 0.79, 1.40 V and after 1.33, 1.19, 1.41 V at tt and 1.2 V, schematic core.
+   * - Rise time at ss_cold
+     - The gate reset and an idle precharge of the booster (failure note on the booster start).
+     - row rise_time at ss_cold and 1.08 V: 0.702 us before, 0.470 us on the extracted core, inside the 0.5 us stretch row.
+   * - Substrate loss
+     - Not mended. It is spent in the first five cycles, where the charge-sharing drop across S1 and S2 forward-biases their source junctions (failure note on the substrate loss). Well switching would mend it and redraws the core.
+     - wake figure substrate_pc: 15.0% at ff_hot and 1.08 V, 10.0% at tt and 1.2 V, 4.0% at ss_cold. Listed in signoff/pending.
+
+Feedback loops and start-up
+---------------------------
+
+calboost has no feedback amplifier, so no loop needs a phase margin. The comparator of the detector runs open loop, with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit. The detector bench shows its threshold, hysteresis and delay at every corner, and the cycle bench shows that PG crosses once per enable.
+
+Two blocks close a loop of their own. The clock generator's non-overlap loop turns each pumping phase only once the closing window's boosted phase is back high. The wake bench prints its guards (guard_open_ns, guard_close_ns, window_ns), and the mismatch run (``make mismatch``, doc/mismatch.md) holds them against mismatch. The doubler in the booster is self-starting, from its idle precharge or, at power-up, from zero. The startup bench ramps the supply with enable high and every node at zero, and prints vbst_ready_us (VBST past 1.5 VDD) beside pgood_us.

@@ -31,7 +31,7 @@ def main():
     axis.set_xlim(0, 1.5)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("wake, tt, 1.2 V, 27 C, schematic")
+    axis.set_title("wake, tt, 1.2 V, 27 C, extracted pump core")
     axis.legend(loc="center right")
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -2,7 +2,9 @@
 
 calboost is a fast-wake gate-drive charge pump for a power-management chip on IHP SG13G2. It lifts the gate of a high-side NMOS load switch on a 1.2 V rail to a 2.5 V power-good level within 1 us of enable, so the PMU can duty-cycle that rail. It runs from 1.08 to 1.32 V and -40 to 125 C, from a 25 MHz clock and a 0.8 V reference, into a 10 pF gate with 2 uA of leakage.
 
-The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS devices in their own n-wells, tied to the higher terminal. Each switch has an auxiliary PMOS and a bootstrap capacitor, and a clock booster drives the bootstrap capacitors with control phases that swing from 0 to about 2 VDD, so the switches stay in triode as the output nears steady state. A four-phase generator closes its non-overlap loop through VDD-domain copies of the boosted phases. A divider and comparator flag power-good, a cascoded switch discharges the gate at power-down, and a SystemVerilog sequencer can take the pump over for self-test.
+The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS devices in their own n-wells, tied to the higher terminal. Each switch has an auxiliary PMOS and a bootstrap capacitor, and a clock booster drives the bootstrap capacitors with control phases that swing from 0 to about 2 VDD, so the switches stay in triode as the output nears steady state. The auxiliary device resets each switch gate to the switch's output before its window, helped by a short gap in which both pumping plates are low. A four-phase generator closes its non-overlap loop through VDD-domain copies of the boosted phases, and the booster is precharged to VDD while the pump is idle. A divider and comparator flag power-good, a cascoded switch discharges the gate at power-down, and a SystemVerilog sequencer can take the pump over for self-test.
+
+The pump core (C1 and C2 as one interdigitated array, the three switch cells and a substrate-tie ring) is drawn in Magic by `layout/calboost_pump_core.tcl` and simulated from its extracted netlist in every whole-circuit bench. The other blocks are hand-written schematics.
 
 ```
              EN   TEST   SEQ_ENABLE  SEQ_DISCHARGE
@@ -18,62 +20,80 @@ The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS dev
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet), simulated by `signoff run signoff/calboost.toml` in CI, in the bench and at the conditions named beside it. Nothing here comes from the model, which is not written yet. The specification takes rise time and oxide stress on the extracted pump core, which is not drawn yet, so those two figures stand on the schematic until it is.
+The figures below come from `signoff run signoff/calboost.toml` and `signoff run signoff/calboost_pump_core.toml`, as CI runs them, in the bench and at the conditions named beside each. Every whole-circuit bench simulates the pump core from the netlist that Magic extracts from its layout (capacitance only), with the clock generator, booster, detector and discharge switch as schematics with estimated wire loads. The View column says which. Nothing here comes from the model, which is not written yet. The run folders' cells.spice name the core "extracted by Magic" in every bench, but signoff's table for the kind-models configuration labels its rows "met on the schematic", because that configuration also holds schematic blocks.
 
-| Row (specification) | Limit | tt | ss_cold | ff_hot | Run (bench, conditions) |
-|---|---|---|---|---|---|
-| Rise time, enable to power-good | at most 1.0 us | 0.442 us | 0.702 us | 0.357 us | wake, each corner at 1.08 V |
-| Output minus supply at 2 uA | at least 1.6 V | 2.060 V | 1.870 V | 2.066 V | wake, each corner at 1.08 V |
-| Supply power | at most 0.3 mW | 0.129 mW | | | wake, tt at 1.2 V and 27 C |
-| Largest oxide voltage | at most 3.0 V | 2.647 V | 2.644 V | 2.644 V | stress, each corner at 1.32 V |
-| Power-good threshold, mean -3 sigma to mean +3 sigma | 2.4 to 2.6 V | 2.474 to 2.539 V | 2.476 to 2.540 V | 2.473 to 2.539 V | detector, 30 mismatch samples a corner |
-| Self-test count error | at most 1 | 0 (count 8) | 0 (count 18) | 0 (count 6) | selftest, each corner |
-| Whole-circuit errors | 0 | 0 | 0 | 0 | cycle, each corner |
-| Supply settled to power-good | at most 1.0 us | 0.102 us | 0.545 us | 0 (PG before the ramp ended) | startup, each corner |
-| Model rise time against transistors | at most 10% | not built | not built | not built | model bench not written yet |
-| Rise time (stretch) | at most 0.5 us | 0.442 us | 0.702 us, missed | 0.357 us | wake, each corner at 1.08 V |
-| Wake energy (stretch) | at most 0.4 nJ | 0.224 nJ | | | wake, tt at 1.2 V and 27 C |
+| Row (specification) | Limit | tt | ss_cold | ff_hot | View | Run (bench, conditions) |
+|---|---|---|---|---|---|---|
+| Rise time, enable to power-good | at most 1.0 us | 0.387 us | 0.470 us | 0.344 us | extracted core | wake, each corner at 1.08 V |
+| Output minus supply at 2 uA | at least 1.6 V | 2.004 V | 1.994 V | 2.006 V | extracted core | wake, each corner at 1.08 V |
+| Supply power | at most 0.3 mW | 0.157 mW | | | extracted core | wake, tt at 1.2 V and 27 C |
+| Largest oxide voltage | at most 3.0 V | 2.571 V | 2.567 V | 2.573 V | extracted core | stress, each corner at 1.32 V, two enables |
+| Power-good threshold, mean -3 sigma to mean +3 sigma | 2.4 to 2.6 V | 2.472 to 2.540 V (range of the three corners) | | | schematic (detector alone) | detector, 30 mismatch samples a corner |
+| Self-test count error | at most 1 | 0 (count 7) | 0 (count 11) | 0 (count 6) | extracted core | selftest, each corner |
+| Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle, each corner |
+| Supply settled to power-good | at most 1.0 us | 0.094 us | 0.372 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
+| Model rise time against transistors | at most 10% | not built | not built | not built | | model bench not written yet |
+| Rise time (stretch) | at most 0.5 us | 0.387 us | 0.470 us | 0.344 us | extracted core | wake, each corner at 1.08 V |
+| Wake energy (stretch) | at most 0.4 nJ | 0.219 nJ | | | extracted core | wake, tt at 1.2 V and 27 C |
 
-The wake bench also prints figures that no row judges. They come from the same runs.
+The wake bench also prints figures that no row of the specification judges. They come from the same runs. The drive of a switch is the mean source-gate voltage over each of its windows (the higher channel terminal less the gate), least over the ten settled periods.
 
 | Figure | tt, 1.08 V | tt, 1.2 V | ss_cold, 1.08 V | ff_hot, 1.08 V |
 |---|---|---|---|---|
-| VBST, settled (2 VDD would be 2.16 or 2.4 V) | 1.914 V | 2.126 V | 1.801 V | 1.908 V |
-| Charge lost to the substrate pnp, enable to PG | 8.6% | 10.3% | 3.6% | 15.2% |
-| Least opening guard, P1 edge to window | 1.78 ns | 1.47 ns | 2.02 ns | 1.83 ns |
-| Least closing guard, window to P1 edge | 2.32 ns | 1.71 ns | 2.68 ns | 1.98 ns |
-| Least window width | 15.8 ns | 16.8 ns | 15.2 ns | 16.1 ns |
+| VBST, settled (2 VDD would be 2.16 or 2.4 V) | 1.911 V | 2.123 V | 1.790 V | 1.908 V |
+| Charge lost to the substrate pnp, enable to PG | 6.4% | 7.6% | 2.9% | 11.2% |
+| Least source-gate drive of S1, S2, S3 | 1.31, 1.21, 1.38 V | 1.43, 1.32, 1.53 V | 1.24, 1.15, 1.29 V | 1.26, 1.16, 1.38 V |
+| Least opening guard, P1 edge to window | 1.81 ns | 1.48 ns | 2.09 ns | 1.84 ns |
+| Least closing guard, window to P1 edge | 2.48 ns | 1.83 ns | 2.88 ns | 2.10 ns |
+| Least window width | 14.9 ns | 16.0 ns | 14.0 ns | 15.3 ns |
 
-The detector's delay on a 100 mV step over the threshold was 17 to 27 ns at tt, 21 to 33 ns at ss_cold and 14 to 23 ns at ff_hot over the 30 samples, and its hysteresis 55 to 66 mV, 28 to 44 mV and 92 to 103 mV (detector bench, unjudged figures).
+Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt and 1.2 V, and 0.71, 0.69 and 1.20 V at ss_cold (schematic core, failure note on the gate reset). The substrate loss at ff_hot is over the plan's 10% bound and is listed in `signoff/pending`. The startup bench prints vbst_ready_us, the time from the supply settling to VBST passing 1.5 VDD: 0 us at tt and ff_hot (VBST was past it before the supply settled) and 0.146 us at ss_cold.
 
 ![VOUT and PG waking at tt](doc/wake_tt.png)
 
-The plot is drawn from the wake run at tt, 1.2 V and 27 C by `python/plot_wake.py`.
+The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C that `make wake` makes, with the extracted core.
 
-The rows that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+Outside CI, `make crossings` ran each block's shortest bench at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and every row held (rise time 0.34 to 0.44 us, output over supply at least 1.986 V, no cycle errors, threshold 2.503 to 2.506 V without mismatch). Its stress run at ss, -40 C, 1.32 V with the high MIM corner gave 2.581 V. `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.454 to 0.478 us, window at least 13.7 ns, guards at least 2.0 ns, and switch drives at least 1.24, 1.14 and 1.29 V. doc/crossings.md and doc/mismatch.md hold every figure with its command.
+
+### Pump core layout
+
+![Pump core layout](doc/pump_core_layout.png)
+
+The core measures 148.9 by 126.0 um (18,769 um2 as signoff reports it, against the plan's 0.035 mm2 budget, a goal of calboost_pump_core.toml). C1 and C2 are sixteen 1 pF units in a 4 by 4 checkerboard, so both centroids sit at the array's centre, with 2 um metal dummy strips on VSS around it. Each switch cell sits in its own n-well tied to its output, and a p+ ring on VSS surrounds the core. Every port and the three switch gates (G1, G2, G3) are labelled in the top cell. The kit's KLayout deck finds no DRC error, and LVS matches all 25 devices and 10 ports. The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
+
+`layout/rule_check.py` measures two of the kit's rules on the core's GDS by itself: LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It judged 57 line pairs and found no violation. LU.b finds no N+ area outside a well on this core, since the core holds only PMOS in wells, n-taps, MIM units and the p+ ring, so on the core that rule judges nothing and passes vacuously. It becomes a real check once an NMOS block is drawn. Its tests draw their own geometry on both sides of every bound. On a test layout the kit's own deck passed two wide Metal5 lines 0.59 um apart and N+ areas beyond 20 um of a tie, which this script flags, so the script stands in for both rules (listed in `signoff/pending` as a 'tool:' item).
+
+### Feedback loops and start-up
+
+calboost has no feedback amplifier. The detector's comparator runs open loop with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit. Two blocks close a loop of their own. The clock generator turns each pumping phase only once the closing window's boosted phase is back high, and the wake bench prints the guards of that loop. The booster's doubler starts from its idle precharge, or from zero at power-up, and the startup bench shows that start from every node at zero (vbst_ready_us beside pgood_us). The design review table says the same, with the runs that cover each.
 
 ## Running it
 
-The project needs the `signoff` command installed on the machine. It is the project's sign-off: it runs the benches at every corner and judges each figure against the locked rows in `signoff/calboost.limits.toml`. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command installed on the machine. It is the project's sign-off: it runs the benches at every corner, draws nothing itself, and judges each figure against the locked rows in `signoff/calboost.limits.toml` and `signoff/calboost_pump_core.limits.toml`. For the drawn core it also runs the kit's DRC, LVS and extraction. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, and Python 3.11. The pinned Python packages are in `python/requirements.txt`, and both commands below install them.
+It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, and Python 3.11. The pinned Python packages, KLayout's module among them, are in `python/requirements.txt`, and the commands below install them.
 
 | Command | What it does |
 |---|---|
-| `make wake` | the whole circuit waking at tt: prints rise time, output level and supply power, and writes `doc/wake_tt.png` |
-| `make test` | the pytest tests of the sizing script and the measurements |
-| `make signoff` | `signoff run signoff/calboost.toml`, every bench at every corner (the last two CI runs took 14 and 18 minutes on 8 cores) |
+| `make layout` | draws the pump core in Magic into `build/layout/calboost_pump_core.gds` (no GDS is committed) |
+| `make wake` | the whole circuit waking at tt: prints rise time, output level, supply power and the switch drives, and writes `doc/wake_tt.png` |
+| `make test` | the pytest tests of the sizing script, the measurements and the rule-check script |
+| `make signoff` | both sign-off runs, the drawn core's and the whole circuit's |
+| `make crossings` | each block's shortest bench at the corner crossings outside CI, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner; writes `doc/crossings.md` |
+| `make mismatch` | ten fixed-seed mismatch samples of the wake bench at ss_cold; writes `doc/mismatch.md` |
+| `make layout-plot` | redraws `doc/pump_core_layout.png` |
 
-CI (`.ci/run`) runs `make test`, then the whole `signoff run`, then prints `signoff/pending`.
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. The planted faults are `tests/faults/merged_switch_wells.patch` (S2 and S3 in one n-well, caught by LVS of the rebuilt core) and `tests/faults/divider_tap_one_unit_high.patch` (the comparator taken one divider unit above the tap, caught by the power-good threshold row).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a file, with the reasons for sizes beside the devices |
-| bench/ | ngspice decks, one a bench |
-| python/ | sizing script, measurements (rise time, cycle count, oxide stress), bench post-processing and commands |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| bench/ | ngspice decks, one a bench, and the configurations of the crossing and mismatch runs |
+| layout/ | the Magic script of the pump core, the own rule checks and the layout picture script |
+| python/ | sizing script, measurements (rise time, cycle count, oxide stress, switch drive), bench post-processing, commands and the run records |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | rtl/, tb/ | the self-test sequencer and its smoke test |
-| signoff/ | calboost.toml, the copied limits, and the pending list |
-| doc/ | design review table, notes on design failures, plots |
+| signoff/ | calboost.toml, calboost_pump_core.toml, the copied limits, and the pending list |
+| doc/ | design review table, notes on design failures, the crossing and mismatch records, plots |
