@@ -4,20 +4,28 @@ PYTHON ?= python3
 CONFIG := signoff/calboost.toml
 OUT := build/main
 
-.PHONY: setup wake test signoff ci clean
+.PHONY: setup wake test layout signoff ci clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r python/requirements.txt
 
 # Whole circuit waking at the typical corner: rise time, output level, power and a plot.
-wake: setup
+wake: setup layout
 	signoff sim $(CONFIG) wake --corner tt --out $(OUT)
 	$(PYTHON) python/plot_wake.py $(OUT) doc/wake_tt.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Pump core layout from its Magic script. Magic exits 0 even when the script stops on an error,
+# so the old GDS goes first and the new one must exist.
+layout:
+	rm -f build/layout/calboost_pump_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/calboost_pump_core.tcl </dev/null
+	test -s build/layout/calboost_pump_core.gds
+
+signoff: layout
+	signoff run signoff/calboost_pump_core.toml
 	signoff run $(CONFIG)
 
 ci:

@@ -302,15 +302,29 @@ def summary(report, kit):
     return lines
 
 
+def require_subcircuit(path, name):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"can't read the netlist {path}: {error}") from None
+    defined = {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    if name.lower() not in defined:
+        raise CheckError(f"the netlist {path} defines no {name}, so it was not extracted from this GDS")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell")
     parser.add_argument("--kit", default="ihp-sg13g2")
+    parser.add_argument("--netlist", help="a netlist extracted from the same GDS, which must define its top cell")
     args = parser.parse_args(argv)
 
     try:
         report = check(args.gds, args.cell, args.kit)
+        if args.netlist is not None:
+            require_subcircuit(args.netlist, report.cell)
     except CheckError as error:
         print(f"rule_check: {error}", file=sys.stderr)
         return 2

@@ -152,3 +152,20 @@ def test_bad_input_fails(tmp_path, kind, options, message):
     assert done.returncode != 0
     assert message in done.stderr
     assert not figures(done.stdout)
+
+
+@pytest.mark.parametrize("netlist, good", [
+    (".subckt TOP A B\n.ends TOP\n", True),
+    (".subckt other A B\n.ends other\n", False),
+    (None, False),
+])
+def test_netlist_must_define_the_top_cell(tmp_path, netlist, good):
+    gds = write_gds(tmp_path / "top.gds", {ACTIV: [(3, 0, 5, 1)], NWELL: [(2, -1, 6, 2)]})
+    path = tmp_path / "cells.spice"
+    if netlist is not None:
+        path.write_text(netlist)
+    done = run_script(gds, "--netlist", path)
+    assert (done.returncode == 0) == good, done.stderr
+    if not good:
+        assert "netlist" in done.stderr
+        assert not figures(done.stdout)
