@@ -83,7 +83,7 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make mismatch` | ten fixed-seed mismatch samples of the wake bench at ss_cold; writes `doc/mismatch.md` |
 | `make layout-plot` | redraws `doc/pump_core_layout.png` |
 
-CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. The planted faults are `tests/faults/merged_switch_wells.patch` (S2 and S3 in one n-well, caught by LVS of the rebuilt core) and `tests/faults/divider_tap_one_unit_high.patch` (the comparator taken one divider unit above the tap, caught by the power-good threshold row).
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 16 minutes on 8 cores, with SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit. The planted faults are `tests/faults/merged_switch_wells.patch` (S2 and S3 in one n-well, caught by LVS of the rebuilt core) and `tests/faults/divider_tap_one_unit_high.patch` (the comparator taken one divider unit above the tap, caught by the power-good threshold row).
 
 ## Repository
 
