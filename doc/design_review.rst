@@ -76,7 +76,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - S1 and S2 started their windows well above OUT (0.83 and 0.79 V of drive at tt and 1.2 V against 1.40 V for S3), and a reset phase for S2 that went to 0 V would overstress its auxiliary device.
      - Serious
      - The pumping plates now have a gap, each rising only after the other has fallen, so S2's auxiliary device (gated by node 1) takes G2 down to node 2's low level. S1 and S2 have 4 um auxiliary devices. S3 keeps node 2, and its wake-up peak stays in the oxide budget. See the failure note on the gate reset.
-     - wake bench figures drive_s1_v, drive_s2_v, drive_s3_v (1.33, 1.19, 1.41 V at tt and 1.2 V on the schematic core), and row oxide_stress through both enables of the stress bench.
+     - wake bench figures drive_s1_v, drive_s2_v, drive_s3_v (1.43, 1.32, 1.53 V at tt and 1.2 V in the CI run on the extracted core), and row oxide_stress through both enables of the stress bench (at most 2.573 V).
    * - R14
      - The oxide row's worst case, slow transistors at -40 C and 1.32 V with the high MIM corner, where k is largest, was run nowhere.
      - Serious
@@ -125,13 +125,13 @@ Repairs after the first whole circuit
      - Run that shows it
    * - Gate reset
      - Phase gap in the clock generator and 4 um auxiliary devices on S1 and S2 (failure note on the gate reset).
-     - wake drive figures, before 0.83, 0.79, 1.40 V and after 1.33, 1.19, 1.41 V at tt and 1.2 V, schematic core.
+     - wake drive figures at tt and 1.2 V: before 0.83, 0.79, 1.40 V (schematic core, the wake deck run directly in ngspice), after 1.43, 1.32, 1.53 V (CI run, extracted core).
    * - Rise time at ss_cold
      - The gate reset and an idle precharge of the booster (failure note on the booster start).
      - row rise_time at ss_cold and 1.08 V: 0.702 us before, 0.470 us on the extracted core, inside the 0.5 us stretch row.
    * - Substrate loss
      - Not mended. It is spent in the first five cycles, where the charge-sharing drop across S1 and S2 forward-biases their source junctions (failure note on the substrate loss). Well switching would mend it and redraws the core.
-     - wake figure substrate_pc: 15.0% at ff_hot and 1.08 V, 10.0% at tt and 1.2 V, 4.0% at ss_cold. Listed in signoff/pending.
+     - wake figure substrate_pc in the CI run on the extracted core: 11.2% at ff_hot and 1.08 V, 7.6% at tt and 1.2 V, 2.9% at ss_cold. Listed in signoff/pending.
 
 Feedback loops and start-up
 ---------------------------
