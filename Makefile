@@ -12,7 +12,7 @@ setup:
 # Whole circuit waking at the typical corner: rise time, output level, power and a plot.
 wake: setup layout
 	signoff sim $(CONFIG) wake --corner tt --out $(OUT)
-	$(PYTHON) python/plot_wake.py $(OUT) doc/wake_tt.png
+	$(PYTHON) python/plot_wake.py $(OUT) $(OUT)/wake_tt.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -74,3 +74,46 @@ mismatch: setup layout
 .PHONY: layout-plot
 layout-plot: setup layout
 	$(PYTHON) layout/plot_layout.py build/layout/calboost_pump_core.gds doc/pump_core_layout.png --width 700
+
+# Stock ORFS flow on the sequencer, with route violations and slack at each corner
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+# Outside CI: the model's long runs at each corner's fitted parameters, and every picture in doc/
+DOC_CORNERS := tt ss_cold ff_hot
+MODEL_OUT := build/model
+MODEL_RECORDS_OUT := build/model_records
+PLOTS_OUT := build/plots
+MODEL_SIM = signoff sim $(CONFIG) model --corner $(corner) -j $(SIM_CORES) --out $(MODEL_OUT)/$(corner)
+PLOTS_SIM = signoff sim $(CONFIG) wake --corner $(corner) -j $(SIM_CORES) --out $(PLOTS_OUT)/$(corner)
+
+# Steps that both targets run, each setting status to 1 when it fails. They are not a sub-make,
+# since make -n runs a recipe line that calls $(MAKE), sims and all.
+MODEL_RECORDS_STEPS = mkdir -p $(MODEL_OUT); \
+	$(foreach corner,$(DOC_CORNERS),$(MODEL_SIM) 2>&1 | tee $(MODEL_OUT)/$(corner).log || status=1;) \
+	$(PYTHON) python/model_records.py --to doc/model_records.md --out $(MODEL_RECORDS_OUT) \
+	$(foreach corner,$(DOC_CORNERS),--parameters $(MODEL_OUT)/$(corner)/spec/model/$(corner)/model_parameters.json "$(MODEL_SIM)") \
+	|| status=1;
+
+.PHONY: model-records doc-plots
+
+# The record and the pictures are written even when a run fails, and the target then fails.
+model-records doc-plots: SHELL := /bin/bash
+model-records doc-plots: .SHELLFLAGS := -o pipefail -c
+
+model-records: setup layout
+	status=0; \
+	$(MODEL_RECORDS_STEPS) \
+	exit $$status
+
+# The model records run as steps rather than as a prerequisite, so that a failed model run still
+# leaves the other pictures drawn.
+doc-plots: layout-plot
+	status=0; \
+	$(MODEL_RECORDS_STEPS) \
+	mkdir -p $(PLOTS_OUT); \
+	$(foreach corner,$(DOC_CORNERS),$(PLOTS_SIM) 2>&1 | tee $(PLOTS_OUT)/$(corner).log || status=1;) \
+	$(PYTHON) python/plot_wake.py $(PLOTS_OUT)/tt doc/wake_tt.png || status=1; \
+	$(PYTHON) python/plot_datasheet.py --wake $(PLOTS_OUT) --records $(MODEL_RECORDS_OUT) --to doc || status=1; \
+	exit $$status

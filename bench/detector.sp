@@ -36,6 +36,9 @@ XCWPG PG 0 cparasitic c=20f
 .meas tran pg_off_v max v(PG) from=0 to={enable_at}
 .meas tran supply_avg avg i(Vsupply) from={rise_start-0.2u} to={rise_start}
 .meas tran supply_ua param='-supply_avg*1e6'
+.meas tran divider_v avg v(VOUT) from={rise_start+rise_time+0.2u} to={fall_start-0.6u}
+.meas tran divider_avg avg i(Voutput) from={rise_start+rise_time+0.2u} to={fall_start-0.6u}
+.meas tran divider_ua param='-divider_avg*1e6'
 .meas tran threshold_v find v(VOUT) when v(PG)={vdd/2} rise=1
 .meas tran falling_v find v(VOUT) when v(PG)={vdd/2} fall=1
 .meas tran hysteresis_mv param='(threshold_v-falling_v)*1e3'

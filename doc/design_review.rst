@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - A late or missing power-good makes the 8-bit count wrap, and a weak pump can pass the window.
      - Serious
      - The count saturates at 255 as a timeout, with a pass flag of 0 and done still asserted.
-     - sequencer logic bench with PG stuck low (not built yet, listed in signoff/pending).
+     - logic bench (``python/logic.py``), cases PG stuck low and PG at the last count and at the timeout, row sequencer_bench.
    * - R7
      - An auxiliary device gated by S1's constant IN stops with S1's gate a threshold above VDD, which leaves S1 little overdrive.
      - Minor
@@ -71,7 +71,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - Once the core is drawn, every bench simulates its extracted netlist, so a slip planted in the core's schematic (C1 and C2 halved, say) moves no figure and can't be the fault that moves the model.
      - Serious
      - The model-moving fault goes in a block that stays schematic and sets R_EQ or the gain, such as a doubler flying capacitor or the P1 driver's last stage.
-     - not built yet: the fault comes with the model and is listed in signoff/pending.
+     - [[fault]] ``tests/faults/doubler_flying_cap_mistyped.patch`` in calboost.toml (one flying capacitor typed 3.16 um wide for 31.6 um). At ss_cold VBST stays near VDD and VOUT reaches only 2.40 V in 3 us, so rise_time fails. At tt the model bench's fitted R_EQ rises from 10.96 to 11.32 kOhm.
    * - R13
      - S1 and S2 started their windows well above OUT (0.83 and 0.79 V of drive at tt and 1.2 V against 1.40 V for S3), and a reset phase for S2 that went to 0 V would overstress its auxiliary device.
      - Serious

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, crossings, cycle_count, read_raw
+from ngspice_run import RunError, compose, deck_body, settings, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = ROOT / "rtl" / "calboost_sequencer.sv"
@@ -18,49 +19,11 @@ TRACES = ("clk", "seq_enable", "pg", "vdd", "shift_out", "shift_valid", "done")
 WORD_BITS = 9
 HANG_GUARD_SECONDS = 25 * 60
 
-FAILURES = re.compile(r"^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b|error:)|Timestep too small|simulation\(s\) aborted|"
-                      r"interrupted|Too many iterations without convergence|no such command|"
-                      r"is not a valid .* line, ignored|^\s*Undefined parameter|Unable to open input file|"
-                      r"^\s*Too (?:few|many) parameters for subcircuit|Icarus shim failed|time reversal|"
-                      r"Message: .*(?:failed to|cannot open|mismatched)", re.I)
-INCLUDE = re.compile(r"^(\s*\.(?:include|inc)\s+)([\"']?)([^\"'\s]+)\2(.*)$", re.I)
 COSIM = re.compile(r"^\s*\.model\s+\S+\s+d_cosim\b.*\bsim_args\s*=\s*\[\s*\"([^\"]*)\"", re.I)
 
 
 class SelftestError(Exception):
     pass
-
-
-def deck_body(deck):
-    """The deck without its title and .end, continuations joined, with included paths made absolute."""
-    try:
-        lines = deck.read_text().splitlines()[1:]
-    except OSError as error:
-        raise SelftestError(f"{deck}: can't read the deck ({error})") from None
-    joined = []
-    for line in lines:
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            joined.append(line)
-
-    body = []
-    for line in joined:
-        card = line.strip().lower()
-        if card.split()[:1] == [".end"]:
-            break
-        if card.startswith(".control"):
-            raise SelftestError(f"{deck}: the deck must hold no .control section, since the command adds its own")
-        match = INCLUDE.match(line)
-        if match:
-            name = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), match[3])
-            path = Path(os.path.expandvars(name))
-            path = path if path.is_absolute() else deck.parent / path
-            if not path.is_file():
-                raise SelftestError(f"{deck}: the included file {match[3]} is missing")
-            line = f'{match[1]}"{path.resolve()}"{match[4]}'
-        body.append(line)
-    return body
 
 
 def cosim_file(body, deck):
@@ -86,42 +49,6 @@ def compile_sequencer(target):
     report = (done.stdout + done.stderr).strip()
     if done.returncode != 0 or report or not target.is_file():
         raise SelftestError(f"iverilog failed on {SEQUENCER.relative_to(ROOT)}: {report or f'exit code {done.returncode}'}")
-
-
-def compose(body, header, netlist, title):
-    corner_cards = [line for line in header.read_text().splitlines() if re.match(r"\s*\.(param|temp)\b", line, re.I)]
-    lines = [title, f'.include "{header.resolve()}"', f'.include "{netlist.resolve()}"', *body]
-
-    # Corner values last, so a default in an included file can't win
-    lines += corner_cards
-    # ngspice can lose one of the last parameters when some are defined twice, so spares go after them.
-    lines.append(".param " + " ".join(f"selftest_spare{index}=0" for index in range(100)))
-
-    lines += [".control", "set num_threads=1", "run", f"write selftest.raw {' '.join(TRACES)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder):
-    raw, log = folder / "selftest.raw", folder / "selftest.log"
-    raw.unlink(missing_ok=True)
-    try:
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", "selftest.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=HANG_GUARD_SECONDS)
-    except FileNotFoundError:
-        raise SelftestError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SelftestError(f"ngspice ran longer than {HANG_GUARD_SECONDS // 60} minutes; see {log}") from None
-
-    text = log.read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
-    if failures:
-        raise SelftestError(f"ngspice failed: {'; '.join(failures[:3])}; see {log}")
-    if done.returncode != 0:
-        raise SelftestError(f"ngspice exited with code {done.returncode}; see {log}")
-    if not raw.is_file():
-        raise SelftestError(f"ngspice wrote no selftest.raw; see {log}")
-    return raw
 
 
 def shifted_word(time, traces):
@@ -161,25 +88,22 @@ def main(argv=None):
     parser.add_argument("deck", type=Path)
     arguments = parser.parse_args(argv)
 
-    settings = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR")}
-    missing = [f"SIGNOFF_{name}" for name, value in settings.items() if not value]
-    if missing:
-        sys.exit(f"selftest: {', '.join(missing)} must be set")
-    header, netlist, folder = (Path(settings[name]) for name in ("HEADER", "NETLIST", "DIR"))
-
     try:
-        for path in (arguments.deck, header, netlist):
-            if not path.is_file():
-                raise SelftestError(f"{path}: no such file")
+        header, netlist, folder = settings("selftest")
+        if not arguments.deck.is_file():
+            raise SelftestError(f"{arguments.deck}: no such file")
         body = deck_body(arguments.deck)
         folder.mkdir(parents=True, exist_ok=True)
         compile_sequencer(folder / cosim_file(body, arguments.deck))
         title = f"* selftest run of {arguments.deck} at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}"
-        (folder / "selftest.sp").write_text(compose(body, header, netlist, title))
-        time, traces = read_raw(simulate(folder), TRACES)
+        (folder / "selftest.raw").unlink(missing_ok=True)
+        (folder / "selftest.sp").write_text(compose(title, header, netlist, body,
+                                                    control=["run", f"write selftest.raw {' '.join(TRACES)}"]))
+        simulate(folder, "selftest", HANG_GUARD_SECONDS)
+        time, traces = read_raw(folder / "selftest.raw", TRACES)
         waveform = cycle_count(time, traces["clk"], traces["seq_enable"], traces["pg"], traces["vdd"])
         pass_flag, sequencer = shifted_word(time, traces)
-    except (MeasureError, SelftestError) as error:
+    except (MeasureError, RunError, SelftestError) as error:
         sys.exit(f"selftest: {error}")
 
     print(f"count_error = {abs(sequencer - waveform)}")

@@ -1,6 +1,6 @@
 import pytest
 
-from measure import MeasureError, Mos, device_nodes, flatten, parse_number, read_lines
+from netlist import Mos, NetlistError, device_nodes, flatten, parse_number, read_lines
 
 
 @pytest.fixture
@@ -42,7 +42,7 @@ def test_numbers(text, value):
 
 
 def test_bad_number_fails():
-    with pytest.raises(MeasureError):
+    with pytest.raises(NetlistError):
         parse_number("fast")
 
 
@@ -72,25 +72,25 @@ GOOD_CELL = ".subckt inv A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\
 ])
 def test_broken_netlists_fail(tmp_path, deck, message):
     path = write(tmp_path, deck, GOOD_CELL)
-    with pytest.raises(MeasureError, match=message):
+    with pytest.raises(NetlistError, match=message):
         flatten(path, cells=tmp_path / "cells.spice", root=tmp_path)
 
 
 def test_continuation_at_the_start_fails(tmp_path):
     path = write(tmp_path, "title\nX1 a y vdd 0 inv\n", "+ w=1u\n" + GOOD_CELL)
-    with pytest.raises(MeasureError, match="continuation"):
+    with pytest.raises(NetlistError, match="continuation"):
         flatten(path, cells=tmp_path / "cells.spice", root=tmp_path)
 
 
 def test_missing_files_fail(tmp_path):
     path = write(tmp_path, "title\nX1 a y vdd 0 inv\n")
-    with pytest.raises(MeasureError, match="can't read the netlist"):
+    with pytest.raises(NetlistError, match="can't read the netlist"):
         flatten(path, cells=tmp_path / "cells.spice", root=tmp_path)
-    with pytest.raises(MeasureError, match="can't read the netlist"):
+    with pytest.raises(NetlistError, match="can't read the netlist"):
         flatten(tmp_path / "nodeck.sp", root=tmp_path)
 
 
 def test_garbled_bytes_fail(tmp_path):
     (tmp_path / "deck.sp").write_bytes(b"title\n\xff\xfe\x00\x81 garbage\n")
-    with pytest.raises(MeasureError, match="deck.sp"):
+    with pytest.raises(NetlistError, match="deck.sp"):
         flatten(tmp_path / "deck.sp", root=tmp_path)

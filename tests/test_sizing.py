@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from measure import parse_number, read_lines
+from netlist import parse_number, read_lines
 from sizing import rise_time, size_pump, total_for_rise
 
 # Typical MIM density of the kit's cap_cmim (cap_carea), in F/um2

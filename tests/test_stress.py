@@ -5,7 +5,8 @@ import sys
 import numpy as np
 import pytest
 
-from measure import MeasureError, Mos, oxide_stress, read_raw
+from measure import MeasureError, oxide_stress, read_raw
+from netlist import Mos
 
 TIME = np.linspace(0, 1e-6, 11)
 

@@ -1,0 +1,26 @@
+# Sequencer constraints
+current_design calboost_sequencer
+
+set clk_period 40.0
+set io_delay [expr {$clk_period * 0.2}]
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# Ports
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# The synchronised inputs test, en and pg, the reset and the static window pins take the same budget as data.
+set inputs [all_inputs -no_clocks]
+set_input_delay -clock clk -max $io_delay $inputs
+set_input_delay -clock clk -min 0.0 $inputs
+set_output_delay -clock clk -max $io_delay [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# Derates
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05

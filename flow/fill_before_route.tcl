@@ -1,0 +1,2 @@
+# Filler ahead of detailed routing, so that the router sees it
+filler_placement $::env(FILL_CELLS)

@@ -1,0 +1,252 @@
+`timescale 1ns / 1ps
+
+// Long runs of the pump model: supply sweep, load step and duty-cycled rail
+module calboost_model_records;
+
+    parameter SCENARIO = "supply";
+    parameter real VDD = 1.2;
+    parameter real I_LOAD = 2.0e-6;
+    parameter real GAIN = 2.85;
+    parameter real R_EQ = 10.0e3;
+    parameter real C_EQ = 5.0e-12;
+    parameter real C_LOAD = 10.0e-12;
+    parameter real R_DIVIDER = 2.0e6;
+    parameter real R_DISCHARGE = 20.0e3;
+    parameter real T_START = 60.0e-9;
+    parameter real PG_RISE = 2.5;
+    parameter real PG_FALL = 2.45;
+    parameter real T_PG = 20.0e-9;
+
+    // Enables and load changes fall half a step off the model's 1 ns grid, so they never race its update.
+    localparam real ENABLE_AT = 110.5;
+
+    // supply sweep
+    localparam int SUPPLY_POINTS = 13;
+    localparam real SUPPLY_LOW = 1.08;
+    localparam real SUPPLY_STEP = 0.02;
+    localparam real WAKE_STOP = 3000.0;
+    localparam int SETTLED_SAMPLES = 400;
+
+    // load step
+    localparam real LOAD_STEP = 20.0e-6;
+    localparam int LOAD_ON_TICKS = 30000;
+    localparam int LOAD_OFF_TICKS = 70000;
+    localparam int LOAD_STOP_TICKS = 110000;
+    localparam int TRACE_EVERY = 20;
+
+    // duty-cycled rail
+    localparam int CYCLES = 200;
+    localparam real ON_NS = 3000.0;
+    localparam real OFF_NS = 2000.0;
+    localparam real RISE_LIMIT_NS = 1000.0;
+    localparam real FALL_LIMIT_NS = 100.0;
+
+    int rows = 0;
+
+    function automatic int open_csv(string name, string header);
+        string folder;
+        int handle;
+        if (!$value$plusargs("out=%s", folder) || folder.len() == 0) $fatal(1, "ERROR: no +out=FOLDER for the CSV files");
+        handle = $fopen({folder, "/", name}, "w");
+        if (handle == 0) $fatal(1, "ERROR: can't write %s/%s", folder, name);
+        $fdisplay(handle, "%s", header);
+        return handle;
+    endfunction
+
+    function automatic string number(real value, bit valid);
+        if (!valid) return "none";
+        return $sformatf("%.6g", value);
+    endfunction
+
+    generate
+        if (SCENARIO == "supply") begin : supply
+
+            real rise_ns [SUPPLY_POINTS];
+            real settled [SUPPLY_POINTS];
+            bit rose [SUPPLY_POINTS];
+            logic en = 1'b0;
+
+            initial #(ENABLE_AT) en = 1'b1;
+
+            for (genvar point = 0; point < SUPPLY_POINTS; point++) begin : point_run
+                localparam real SUPPLY = SUPPLY_LOW + SUPPLY_STEP * point;
+                real vdd = SUPPLY;
+                real i_load = I_LOAD;
+                real vout;
+                logic pg;
+                real sum = 0.0;
+
+                calboost_pump_model #(
+                    .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
+                    .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG)
+                ) model (
+                    .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
+                    .vout(vout), .pg(pg)
+                );
+
+                always @(posedge pg) if (!rose[point]) begin
+                    rose[point] = 1'b1;
+                    rise_ns[point] = $realtime - ENABLE_AT;
+                end
+
+                initial begin
+                    #(WAKE_STOP - SETTLED_SAMPLES + 0.5);
+                    repeat (SETTLED_SAMPLES) begin
+                        sum += vout;
+                        #1;
+                    end
+                    settled[point] = sum / SETTLED_SAMPLES;
+                end
+            end
+
+            initial begin : report
+                int handle;
+                real supply;
+                #(WAKE_STOP + 1.0);
+                handle = open_csv("supply.csv", "vdd_v,rise_us,vout_v,vout_over_vdd_v");
+                for (int point = 0; point < SUPPLY_POINTS; point++) begin
+                    supply = SUPPLY_LOW + SUPPLY_STEP * point;
+                    $fdisplay(handle, "%.4f,%s,%.6g,%.6g", supply, number(rise_ns[point] * 1.0e-3, rose[point]),
+                              settled[point], settled[point] - supply);
+                    rows++;
+                end
+                $fclose(handle);
+                $display("rows = %0d", rows);
+                $finish;
+            end
+
+        end else if (SCENARIO == "load_step") begin : load_step
+
+            real vdd = VDD;
+            real i_load = 0.0;
+            logic en = 1'b0;
+            real vout;
+            logic pg;
+            bit rose = 1'b0;
+            realtime rose_at;
+            int pg_falls = 0;
+
+            calboost_pump_model #(
+                .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
+                .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG)
+            ) model (
+                .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
+                .vout(vout), .pg(pg)
+            );
+
+            initial #(ENABLE_AT) en = 1'b1;
+
+            always @(posedge pg) if (!rose) begin
+                rose = 1'b1;
+                rose_at = $realtime;
+            end
+
+            always @(negedge pg) if (rose) pg_falls++;
+
+            initial begin : run
+                int trace;
+                int summary;
+                real no_load = 0.0;
+                real full_load = 0.0;
+                real after_load = 0.0;
+                real least = 1.0e9;
+
+                trace = open_csv("load_step.csv", "time_ns,i_load_ua,vout_v,pg");
+                #0.5;
+                for (int tick = 0; tick < LOAD_STOP_TICKS; tick++) begin
+                    i_load = (tick >= LOAD_ON_TICKS && tick < LOAD_OFF_TICKS) ? LOAD_STEP : 0.0;
+                    if (tick >= LOAD_ON_TICKS - SETTLED_SAMPLES && tick < LOAD_ON_TICKS) no_load += vout;
+                    if (tick >= LOAD_OFF_TICKS - SETTLED_SAMPLES && tick < LOAD_OFF_TICKS) full_load += vout;
+                    if (tick >= LOAD_STOP_TICKS - SETTLED_SAMPLES) after_load += vout;
+                    if (tick >= LOAD_ON_TICKS && tick < LOAD_OFF_TICKS && vout < least) least = vout;
+                    if (tick % TRACE_EVERY == 0) begin
+                        $fdisplay(trace, "%.1f,%.4g,%.6g,%0d", $realtime, i_load * 1.0e6, vout, pg);
+                        rows++;
+                    end
+                    #1;
+                end
+                $fclose(trace);
+
+                summary = open_csv("load_step_summary.csv",
+                                   "rise_us,vout_no_load_v,vout_full_load_v,least_vout_full_load_v,vout_after_load_v,pg_falls");
+                $fdisplay(summary, "%s,%.6g,%.6g,%.6g,%.6g,%0d", number((rose_at - ENABLE_AT) * 1.0e-3, rose),
+                          no_load / SETTLED_SAMPLES, full_load / SETTLED_SAMPLES, least, after_load / SETTLED_SAMPLES,
+                          pg_falls);
+                $fclose(summary);
+                $display("rows = %0d", rows);
+                $finish;
+            end
+
+        end else if (SCENARIO == "duty_cycle") begin : duty_cycle
+
+            real vdd = VDD;
+            real i_load = I_LOAD;
+            logic en = 1'b0;
+            real vout;
+            logic pg;
+            realtime enabled_at;
+            realtime disabled_at;
+            realtime rose_at = -1.0;
+            realtime fell_at = -1.0;
+            int falls_on = 0;
+
+            calboost_pump_model #(
+                .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
+                .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG)
+            ) model (
+                .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
+                .vout(vout), .pg(pg)
+            );
+
+            always @(posedge pg) if (rose_at < 0.0) rose_at = $realtime;
+
+            // PG derives from the enable, so at a disable the enable is already low when PG falls.
+            always @(negedge pg) begin
+                if (en === 1'b1) falls_on++;
+                else if (fell_at < 0.0) fell_at = $realtime;
+            end
+
+            initial begin : run
+                int handle;
+                bit rose_in_time;
+                bit fell_in_time;
+                bit high_at_disable;
+
+                handle = open_csv("duty_cycle.csv",
+                                  "cycle,rise_us,rose_within_1us,fall_ns,fell_within_100ns,pg_falls_on,vout_next_enable_v");
+                #(ENABLE_AT);
+                for (int cycle = 0; cycle < CYCLES; cycle++) begin
+                    rose_at = -1.0;
+                    fell_at = -1.0;
+                    falls_on = 0;
+                    en = 1'b1;
+                    enabled_at = $realtime;
+                    #(ON_NS);
+
+                    high_at_disable = (pg === 1'b1);
+                    en = 1'b0;
+                    disabled_at = $realtime;
+                    #(FALL_LIMIT_NS);
+                    fell_in_time = (pg === 1'b0);
+                    #(OFF_NS - FALL_LIMIT_NS);
+
+                    rose_in_time = rose_at >= 0.0 && rose_at - enabled_at <= RISE_LIMIT_NS;
+                    $fdisplay(handle, "%0d,%s,%0d,%s,%0d,%0d,%.6g", cycle,
+                              number((rose_at - enabled_at) * 1.0e-3, rose_at >= 0.0), rose_in_time,
+                              number(fell_at - disabled_at, high_at_disable && fell_at >= 0.0), fell_in_time, falls_on,
+                              vout);
+                    rows++;
+                end
+                $fclose(handle);
+                $display("rows = %0d", rows);
+                $finish;
+            end
+
+        end else begin : unknown
+
+            initial $fatal(1, "ERROR: unknown SCENARIO %s", SCENARIO);
+
+        end
+    endgenerate
+
+endmodule

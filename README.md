@@ -20,7 +20,7 @@ The pump core (C1 and C2 as one interdigitated array, the three switch cells and
 
 ## Results
 
-The figures below come from `signoff run signoff/calboost.toml` and `signoff run signoff/calboost_pump_core.toml`, as CI runs them, in the bench and at the conditions named beside each. Every whole-circuit bench simulates the pump core from the netlist that Magic extracts from its layout (capacitance only), with the clock generator, booster, detector and discharge switch as schematics with estimated wire loads. The View column says which. Nothing here comes from the model, which is not written yet. The run folders' cells.spice name the core "extracted by Magic" in every bench, but signoff's table for the kind-models configuration labels its rows "met on the schematic", because that configuration also holds schematic blocks.
+The figures below come from `signoff run signoff/calboost.toml` and `signoff run signoff/calboost_pump_core.toml`, as CI runs them, in the bench and at the conditions named beside each. Every whole-circuit bench simulates the pump core from the netlist that Magic extracts from its layout (capacitance only), with the clock generator, booster, detector and discharge switch as schematics with estimated wire loads. The View column says which. The model row compares the real-number model with the transistors, and the logic rows come from Icarus and the stock OpenROAD flow. The run folders' cells.spice name the core "extracted by Magic" in every bench, but signoff's table for the kind-models configuration labels its rows "met on the schematic", because that configuration also holds schematic blocks.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | View | Run (bench, conditions) |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,12 @@ The figures below come from `signoff run signoff/calboost.toml` and `signoff run
 | Self-test count error | at most 1 | 0 (count 7) | 0 (count 11) | 0 (count 6) | extracted core | selftest, each corner |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle, each corner |
 | Supply settled to power-good | at most 1.0 us | 0.094 us | 0.372 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
-| Model rise time against transistors | at most 10% | not built | not built | not built | | model bench not written yet |
+| Model rise time against transistors | at most 10% | 0.3% | 2.0% | 2.0% | model against extracted core | model, each corner at its own supply |
+| Sequencer bench failures | 0 | 0 of 374 checks | | | RTL and model in Icarus | logic |
+| Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
+| Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
+| Worst slack, slow Liberty, 5% derate | at least 0 ns | 0.389 ns | | | stock flow | flow |
+| Worst slack, fast Liberty, 5% derate | at least 0 ns | 0.135 ns | | | stock flow | flow |
 | Rise time (stretch) | at most 0.5 us | 0.387 us | 0.470 us | 0.344 us | extracted core | wake, each corner at 1.08 V |
 | Wake energy (stretch) | at most 0.4 nJ | 0.219 nJ | | | extracted core | wake, tt at 1.2 V and 27 C |
 
@@ -51,7 +56,7 @@ Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt a
 
 ![VOUT and PG waking at tt](doc/wake_tt.png)
 
-The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C that `make wake` makes, with the extracted core.
+The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C, with the extracted core (`make doc-plots`). doc/datasheet.md has the curves at every corner, the model's curves, the pins and the self-test protocol for a designer who places calboost.
 
 Outside CI, `make crossings` ran each block's shortest bench at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and every row held (rise time 0.34 to 0.44 us, output over supply at least 1.986 V, no cycle errors, threshold 2.503 to 2.506 V without mismatch). Its stress run at ss, -40 C, 1.32 V with the high MIM corner gave 2.581 V. `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.454 to 0.478 us, window at least 13.7 ns, guards at least 2.0 ns, and switch drives at least 1.24, 1.14 and 1.29 V. doc/crossings.md and doc/mismatch.md hold every figure with its command.
 
@@ -76,12 +81,15 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | Command | What it does |
 |---|---|
 | `make layout` | draws the pump core in Magic into `build/layout/calboost_pump_core.gds` (no GDS is committed) |
-| `make wake` | the whole circuit waking at tt: prints rise time, output level, supply power and the switch drives, and writes `doc/wake_tt.png` |
-| `make test` | the pytest tests of the sizing script, the measurements and the rule-check script |
+| `make wake` | the whole circuit waking at tt: prints rise time, output level, supply power and the switch drives, and writes `build/main/wake_tt.png` |
+| `make test` | the pytest tests of the sizing script, the measurements, the model fit, the logic bench's script and the rule-check script |
 | `make signoff` | both sign-off runs, the drawn core's and the whole circuit's |
 | `make crossings` | each block's shortest bench at the corner crossings outside CI, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner; writes `doc/crossings.md` |
 | `make mismatch` | ten fixed-seed mismatch samples of the wake bench at ss_cold; writes `doc/mismatch.md` |
 | `make layout-plot` | redraws `doc/pump_core_layout.png` |
+| `make model-records` | the model bench at the three corners, then the model's supply sweeps, load step and duty-cycled rail in Icarus; writes `doc/model_records.md` |
+| `make doc-plots` | redraws every picture in `doc/`: the wake at the three corners, the model's curves and the layout |
+| `make flow` | the kit's stock OpenROAD flow on the sequencer, under `build/flow/` |
 
 CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 16 minutes on 8 cores, with SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit. The planted faults are `tests/faults/merged_switch_wells.patch` (S2 and S3 in one n-well, caught by LVS of the rebuilt core) and `tests/faults/divider_tap_one_unit_high.patch` (the comparator taken one divider unit above the tap, caught by the power-good threshold row).
 
@@ -92,8 +100,9 @@ CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both co
 | netlist/ | one hand-written subcircuit a file, with the reasons for sizes beside the devices |
 | bench/ | ngspice decks, one a bench, and the configurations of the crossing and mismatch runs |
 | layout/ | the Magic script of the pump core, the own rule checks and the layout picture script |
-| python/ | sizing script, measurements (rise time, cycle count, oxide stress, switch drive), bench post-processing, commands and the run records |
+| python/ | sizing script, waveform measurements (rise time, cycle count, oxide stress, switch drive), the netlist reader, the shared ngspice run of the command benches, bench post-processing, the model's fit and bench, the logic bench, and the run records and plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| rtl/, tb/ | the self-test sequencer and its smoke test |
+| rtl/, tb/ | the self-test sequencer and the real-number pump model, the sequencer's self-checking bench and reset test, and the model's wake and record benches |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for the sequencer |
 | signoff/ | calboost.toml, calboost_pump_core.toml, the copied limits, and the pending list |
-| doc/ | design review table, notes on design failures, the crossing and mismatch records, plots |
+| doc/ | datasheet, design review table, notes on design failures, the crossing, mismatch and model records, plots |

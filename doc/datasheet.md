@@ -1,0 +1,145 @@
+# calboost datasheet
+
+calboost is a gate-drive charge pump for a high-side NMOS load switch on a 1.2 V rail, on IHP SG13G2. From enable it lifts the switch's gate to a 2.5 V power-good level within 1 us, so a power-management unit can duty-cycle the rail. A two-stage Dickson pump with bootstrapped PMOS switches and a clock booster reaches about 3 VDD with no load, a divider and comparator flag power-good, and a cascoded NMOS discharges the gate when the pump is disabled. A SystemVerilog sequencer can take the pump over through the TEST pin and count the clock cycles from enable to power-good.
+
+The pump core (C1, C2 and the three switch cells) is drawn, and every figure of the whole circuit below is simulated with the netlist extracted from its layout. The clock generator, booster, detector and discharge switch are schematics with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground |
+| CLK | input | 25 MHz clock, VDD levels |
+| VREF | input | 0.8 V reference for the detector, drawn through its 10 kOhm source with no DC load |
+| EN | input | pump enable in normal mode. High starts the pump and the detector. Low stops the pump and discharges VOUT |
+| TEST | input | high hands the enable and the discharge to SEQ_ENABLE and SEQ_DISCHARGE |
+| SEQ_ENABLE | input | pump enable from the sequencer, used while TEST is high |
+| SEQ_DISCHARGE | input | discharge request from the sequencer, used while TEST is high |
+| VOUT | output | gate of the load switch |
+| PG | output | power-good, high once VOUT has passed about 2.5 V, VDD levels. Low while the pump is disabled |
+
+The sequencer (`rtl/calboost_sequencer.sv`) sits in the digital domain beside the macro.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the same 25 MHz clock as CLK |
+| rst_n | input | asynchronous reset, low active |
+| test | input | self-test mode, also drives the macro's TEST |
+| en | input | a rising edge while test is high starts one self-test |
+| pg | input | the macro's PG, synchronised by two flip-flops |
+| window_low, window_high | input, 8 bits each | pass window of the count, inclusive |
+| seq_enable, seq_discharge | output | to the macro's SEQ_ENABLE and SEQ_DISCHARGE |
+| shift_out, shift_valid | output | result word, MSB first, one bit a clock while shift_valid is high |
+| done | output | high from the end of the word until the next start or until test falls |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 125 C |
+| Clock | 25 MHz, 1 ns edges, driven through 200 Ohm in the benches |
+| Reference | 0.8 V through 10 kOhm |
+| Load on VOUT | 10 pF gate with 2 uA of leakage that falls to zero at 0 V |
+| Load on PG | one minimum inverter and 20 fF of wire (detector bench) |
+
+## Results
+
+The whole-circuit figures come from the CI run of `signoff run signoff/calboost.toml`, with the pump core extracted by Magic (capacitance only). The model's figures come from the model bench of the same run, and the logic figures from its logic and flow benches. At tt the wake bench runs at 1.2 V and 27 C for power and energy, and the rise time and output rows run at 1.08 V at every corner.
+
+| Row (specification) | Limit | tt | ss_cold | ff_hot | View | Run |
+|---|---|---|---|---|---|---|
+| Rise time, enable to power-good, VDD 1.08 V | at most 1.0 us | 0.387 us | 0.470 us | 0.344 us | extracted core | wake |
+| Output minus supply at 2 uA, VDD 1.08 V | at least 1.6 V | 2.004 V | 1.994 V | 2.006 V | extracted core | wake |
+| Supply power, 1.2 V, 27 C | at most 0.3 mW | 0.157 mW | | | extracted core | wake |
+| Largest oxide voltage, 1.32 V | at most 3.0 V | 2.571 V | 2.567 V | 2.573 V | extracted core | stress, two enables |
+| Power-good threshold, mean minus and plus 3 sigma | 2.4 to 2.6 V | 2.472 to 2.540 V over the three corners | | | schematic | detector, 30 mismatch samples a corner |
+| Self-test count error | at most 1 cycle | 0 (count 7) | 0 (count 11) | 0 (count 6) | extracted core | selftest |
+| Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle |
+| Supply settled to power-good | at most 1.0 us | 0.094 us | 0.372 us | 0 us | extracted core | startup |
+| Model rise time against the transistors | at most 10% | 0.3% | 2.0% | 2.0% | model and extracted core | model |
+| Sequencer bench failures | 0 | 0 of 374 checks | | | RTL in Icarus | logic |
+| Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
+| Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
+| Worst slack, slow Liberty, 5% derate | at least 0 ns | 0.389 ns | | | stock flow | flow |
+| Worst slack, fast Liberty, 5% derate | at least 0 ns | 0.135 ns | | | stock flow | flow |
+| Rise time (stretch) | at most 0.5 us | 0.387 us | 0.470 us | 0.344 us | extracted core | wake |
+| Wake energy, 1.2 V, 27 C (stretch) | at most 0.4 nJ | 0.219 nJ | | | extracted core | wake |
+
+The pump core measures 148.9 by 126.0 um (18,769 um2). The kit's DRC finds no error on it and LVS matches all 25 devices and 10 ports (`signoff run signoff/calboost_pump_core.toml`).
+
+## Main curves
+
+![VOUT and PG waking at the three corners](wake_corners.png)
+
+VOUT and PG from enable at tt, ss_cold and ff_hot, all at 1.08 V and 2 uA, transistors with the extracted core (`make doc-plots`, from `signoff sim signoff/calboost.toml wake` at each corner).
+
+![Model output against supply](model_supply.png)
+
+Settled VOUT of the model against VDD at each corner's fitted parameters (`make model-records`, doc/model_records.md).
+
+![Model load step](model_load_step.png)
+
+The model's VOUT through a load step from 0 to 20 uA and back, at each corner's own supply (`make model-records`). PG stays high through the step at every corner.
+
+![Pump core layout](pump_core_layout.png)
+
+The drawn pump core (`make layout-plot`). C1 and C2 are sixteen 1 pF units in a 4 by 4 checkerboard with dummy strips, the three switch cells sit in their own n-wells at the bottom, and a p+ ring on VSS surrounds the core.
+
+## The model
+
+`rtl/calboost_pump_model.sv` models the pump, the detector and the discharge switch with real numbers, in the equivalent circuit of a Dickson pump with a capacitive load (*High-Performance Integrated Charge Pumps*, section 1.2). An ideal source GAIN x VDD drives VOUT through R_EQ, VOUT carries C_EQ and the load, and the divider, the load current and, while discharging, the discharge path draw from it. VOUT rises as
+
+VOUT(t) = V_inf (1 - exp(-(t - T_START) / tau)), with tau = (C_EQ + C_LOAD) (R_EQ || R_DIVIDER)
+
+and PG follows VOUT through a comparator with thresholds PG_RISE and PG_FALL and a delay T_PG. The model steps VOUT by the exact exponential of the linear circuit every nanosecond, so Icarus runs it without continuous-time support.
+
+The model bench (`python/model.py`) fits the parameters at each corner from three transistor runs, then runs the model through the wake bench's scenario and the transistors' own wake, and prints the difference in rise time.
+
+1. The detector bench's slow ramp gives PG_RISE, PG_FALL and the divider's resistance.
+2. A pump run (`bench/model_pump.sp`, the whole circuit with the extracted core) enables the pump, steps the load by 10 uA at 1.8 us and disables it at 2.8 us. The settled level V_inf, tau and the time origin come from a least-squares fit of the exponential to the rise from 10% of its level on (`python/model_fit.py`). The output resistance is the drop across the load step, with the level after the step fitted with the same tau. R_EQ is that resistance with the divider taken out, C_EQ is tau over it less C_LOAD, and GAIN follows from V_inf, R_EQ and the load. R_DISCHARGE comes from the time to fall to 1/e after the disable.
+3. The detector runs again (`bench/model_detector.sp`), enabled at the wake's moment and driven by the fitted edge, and its delay from the threshold crossing to PG is T_PG. On a real wake edge the comparator sees little overdrive, so this delay is three to eight times the one on a 200 mV step (failure note on the model's detector delay).
+
+| Parameter | tt, 1.2 V | ss_cold, 1.08 V | ff_hot, 1.32 V |
+|---|---|---|---|
+| GAIN | 2.897 | 2.888 | 2.911 |
+| R_EQ | 10.96 kOhm | 12.43 kOhm | 10.60 kOhm |
+| C_EQ | 5.66 pF | 4.93 pF | 6.54 pF |
+| T_START | -10.7 ns | 12.1 ns | -22.9 ns |
+| PG_RISE, PG_FALL | 2.505, 2.444 V | 2.506, 2.466 V | 2.504, 2.405 V |
+| T_PG | 87.8 ns | 157 ns | 55.4 ns |
+| R_DIVIDER | 2.07 MOhm | 3.01 MOhm | 1.24 MOhm |
+| R_DISCHARGE | 12.3 kOhm | 19.0 kOhm | 10.7 kOhm |
+| Model rise time | 0.300 us | 0.480 us | 0.220 us |
+| Transistor rise time | 0.301 us | 0.470 us | 0.224 us |
+| Error | 0.3% | 2.0% | 2.0% |
+
+For comparison, N / (C f) with N = 2, C = 8 pF and f = 25 MHz gives 10 kOhm, and the book's C_TOT / 3 gives 5.3 pF. A negative T_START means that the output starts faster than the exponential, because the pump nodes are precharged near VDD while idle and share their charge with VOUT at the enable. The model applies it as a head start.
+
+The model's long records are in doc/model_records.md: supply sweeps from 1.08 to 1.32 V, a load step from 0 to 20 uA and back over 110 us, and a rail enabled and disabled every few microseconds for 1 ms.
+
+## Self-test
+
+With TEST high, a rising edge on the sequencer's en starts one test. The request passes two synchronising flip-flops and an edge detector, so it is taken at the third CLK edge. SEQ_DISCHARGE is high while the sequencer is idle, so VOUT is held discharged, and it stays high for 32 clocks after the request is taken. Both outputs are then low for one clock, so that the discharge stack is off before the pump starts, and SEQ_ENABLE rises 36 clocks after the request. The sequencer counts the CLK rising edges after the enable edge up to the PG crossing, less its two synchroniser stages, so the count equals the one read from the waveform. Three edges after the crossing it starts to shift out {pass, count[7:0]}, MSB first, one bit a clock with shift_valid high. After the ninth bit it lowers SEQ_ENABLE, raises done, and from the next clock holds VOUT discharged again.
+
+| Event | CLK rising edge, counted from the first edge after the request (1) |
+|---|---|
+| request taken, discharge clocks start | 3 |
+| SEQ_DISCHARGE low | 35 |
+| SEQ_ENABLE high | 36 |
+| first bit of the word, shift_valid high | 36 + count + 3 |
+| SEQ_ENABLE low, done high | first bit + 9 |
+| SEQ_DISCHARGE high | first bit + 10 |
+
+pass is 1 when the count lies within window_low to window_high inclusive. A count of 255 is a timeout, about 10.2 us at 25 MHz, and shifts out pass 0 with done still raised. A second request while a test runs is ignored, and TEST low returns the sequencer to idle at once. In the transistor runs the counts were 7 at tt, 11 at ss_cold and 6 at ff_hot, so a window of 5 to 25 passes a healthy pump with margin at every corner.
+
+## Known limits
+
+The first and last of these stay open in `signoff/pending`, with their best figures.
+
+- Substrate loss. At ff_hot and 1.08 V, 11.2% of the wake charge flows into the substrate through the switches' vertical pnp, over the plan's 10% bound (7.6% at tt and 1.2 V, 2.9% at ss_cold). It is spent in the first five cycles. Every row is met with the pnp simulated. Switching each well to the higher terminal would mend it and redraws the core.
+- VBST at ss_cold settles at 1.79 V, 83% of 2 VDD, where the plan expected near 2 VDD. No row judges it, and the rise time still meets its stretch row.
+- The kit's KLayout deck passes two rules that it should flag (wide Metal5 spacing and LU.b), so `layout/rule_check.py` stands in for both on the core.
+
+Note also that the doubler degrades steeply once its flying capacitors shrink, because nothing holds VBST at VDD while the pump is enabled. In wake runs at ss_cold and 1.08 V on patched copies (`signoff sim signoff/calboost.toml wake --corner ss_cold --at vdd=1.08`), both capacitors at 43% of their area gave VBST 1.29 V and a rise time of 0.65 us, one of them at 10% left VBST near VDD and VOUT at 2.40 V after 3 us, so PG never rose, and both at 18.5% let VBST fall to 0.94 V. The planted fault of the doubler is the second of these.
