@@ -6,6 +6,8 @@ The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS dev
 
 The pump core (C1 and C2 as one interdigitated array, the three switch cells and a substrate-tie ring) is drawn in Magic by `layout/calboost_pump_core.tcl` and simulated from its extracted netlist in every whole-circuit bench. The other blocks are hand-written schematics.
 
+A real-number SystemVerilog model of the pump and detector (`rtl/calboost_pump_model.sv`) takes its equivalent resistance, capacitance and gain at each corner from transistor runs that the model bench makes, and runs the supply sweeps, load steps and duty-cycled rail that are too long for transistors. The sequencer is checked around that model in Icarus, goes through the kit's stock OpenROAD flow, and co-simulates with the transistors in the self-test bench. doc/datasheet.md is the datasheet.
+
 ```
              EN   TEST   SEQ_ENABLE  SEQ_DISCHARGE
               |     |        |           |
@@ -32,7 +34,7 @@ The figures below come from `signoff run signoff/calboost.toml` and `signoff run
 | Self-test count error | at most 1 | 0 (count 7) | 0 (count 11) | 0 (count 6) | extracted core | selftest, each corner |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle, each corner |
 | Supply settled to power-good | at most 1.0 us | 0.094 us | 0.372 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
-| Model rise time against transistors | at most 10% | 0.3% | 2.0% | 2.0% | model against extracted core | model, each corner at its own supply |
+| Model rise time against transistors | at most 10% | 0.35% | 2.0% | 2.0% | model against extracted core | model, each corner at its own supply |
 | Sequencer bench failures | 0 | 0 of 374 checks | | | RTL and model in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
@@ -91,7 +93,14 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make doc-plots` | redraws every picture in `doc/`: the wake at the three corners, the model's curves and the layout |
 | `make flow` | the kit's stock OpenROAD flow on the sequencer, under `build/flow/` |
 
-CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 16 minutes on 8 cores, with SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit. The planted faults are `tests/faults/merged_switch_wells.patch` (S2 and S3 in one n-well, caught by LVS of the rebuilt core) and `tests/faults/divider_tap_one_unit_high.patch` (the comparator taken one divider unit above the tap, caught by the power-good threshold row).
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. The planted faults, each a patch that signoff applies to a copy, are:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/merged_switch_wells.patch` | S2 and S3 drawn in one n-well | LVS of the rebuilt core (calboost_pump_core.toml) |
+| `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold |
+| `tests/faults/doubler_flying_cap_mistyped.patch` | one of the doubler's flying capacitors typed 3.16 um wide for 31.6 um, which moves the model's R_EQ | row function at ss_cold, where VOUT stops near 2.4 V and the cycle bench finds no PG within 1 us of either enable. The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
+| `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
 
 ## Repository
 

@@ -58,7 +58,7 @@ The whole-circuit figures come from the CI run of `signoff run signoff/calboost.
 | Self-test count error | at most 1 cycle | 0 (count 7) | 0 (count 11) | 0 (count 6) | extracted core | selftest |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle |
 | Supply settled to power-good | at most 1.0 us | 0.094 us | 0.372 us | 0 us | extracted core | startup |
-| Model rise time against the transistors | at most 10% | 0.3% | 2.0% | 2.0% | model and extracted core | model |
+| Model rise time against the transistors | at most 10% | 0.35% | 2.0% | 2.0% | model and extracted core | model |
 | Sequencer bench failures | 0 | 0 of 374 checks | | | RTL in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
@@ -113,7 +113,7 @@ The model bench (`python/model.py`) fits the parameters at each corner from thre
 | R_DISCHARGE | 12.3 kOhm | 19.0 kOhm | 10.7 kOhm |
 | Model rise time | 0.300 us | 0.480 us | 0.220 us |
 | Transistor rise time | 0.301 us | 0.470 us | 0.224 us |
-| Error | 0.3% | 2.0% | 2.0% |
+| Error | 0.35% | 2.0% | 2.0% |
 
 For comparison, N / (C f) with N = 2, C = 8 pF and f = 25 MHz gives 10 kOhm, and the book's C_TOT / 3 gives 5.3 pF. A negative T_START means that the output starts faster than the exponential, because the pump nodes are precharged near VDD while idle and share their charge with VOUT at the enable. The model applies it as a head start.
 
@@ -142,4 +142,4 @@ The first and last of these stay open in `signoff/pending`, with their best figu
 - VBST at ss_cold settles at 1.79 V, 83% of 2 VDD, where the plan expected near 2 VDD. No row judges it, and the rise time still meets its stretch row.
 - The kit's KLayout deck passes two rules that it should flag (wide Metal5 spacing and LU.b), so `layout/rule_check.py` stands in for both on the core.
 
-Note also that the doubler degrades steeply once its flying capacitors shrink, because nothing holds VBST at VDD while the pump is enabled. In wake runs at ss_cold and 1.08 V on patched copies (`signoff sim signoff/calboost.toml wake --corner ss_cold --at vdd=1.08`), both capacitors at 43% of their area gave VBST 1.29 V and a rise time of 0.65 us, one of them at 10% left VBST near VDD and VOUT at 2.40 V after 3 us, so PG never rose, and both at 18.5% let VBST fall to 0.94 V. The planted fault of the doubler is the second of these.
+Note also that the doubler degrades steeply once its flying capacitors shrink, because nothing holds VBST at VDD while the pump is enabled. In wake runs at ss_cold and 1.08 V on patched copies (`signoff sim signoff/calboost.toml wake --corner ss_cold --at vdd=1.08`), both capacitors at 43% of their area gave VBST 1.29 V and a rise time of 0.65 us, one of them at 10% left VBST near VDD and VOUT at 2.40 V after 3 us, so PG never rose, and both at 18.5% let VBST fall to 0.94 V. The planted fault of the doubler is the second of these, and the cycle bench catches it at ss_cold.

@@ -4,4 +4,4 @@ The first version of the model bench took the detector's delay from the detector
 
 The comparator sees only a small overdrive while VOUT crosses the threshold at about 5 mV/ns, and it has been enabled for only 0.2 us, so its delay is about four times the step's. Run by hand with the detector alone, a 4.4 mV/ns ramp gave 82 ns when it crossed 0.1 us after the enable and 69 ns once the detector had been on for 1 us.
 
-The model bench now runs the detector a second time (`bench/model_detector.sp`), enabled at the wake's moment and driven by the exponential edge fitted from the pump run, and takes T_PG from that edge. On the same runs the model's rise time became 0.300 us, 0.3% from the transistors'. Note that the detector's delay on a real wake edge, 86 ns at tt, is over the plan's 50 ns allocation, and the rise time still meets its row because the pump is faster than its 0.6 us allocation.
+The model bench now runs the detector a second time (`bench/model_detector.sp`), enabled at the wake's moment and driven by the exponential edge fitted from the pump run, and takes T_PG from that edge. On the same runs the model's rise time became 0.300 us, 0.35% from the transistors' 0.301 us. Note that the detector's delay on a real wake edge, 86 ns at tt, is over the plan's 50 ns allocation, and the rise time still meets its row because the pump is faster than its 0.6 us allocation.
