@@ -10,7 +10,7 @@ from pathlib import Path
 
 from measure import MeasureError, read_raw, rise_time
 from model_fit import fit_pump
-from netlist import NetlistError, defined_subcircuits
+from netlist import NetlistError, require_cells
 from ngspice_run import ROOT, RunError, compose, deck_body, measured, settings, simulate
 
 MODEL = ROOT / "rtl" / "calboost_pump_model.sv"
@@ -92,10 +92,7 @@ def main(argv=None):
 
     try:
         header, netlist, folder = settings("model")
-        defined = defined_subcircuits(netlist)
-        missing = [name for name in arguments.cell if name.lower() not in defined]
-        if missing:
-            raise ModelError(f"{netlist} defines no {', '.join(missing)}, so the run would judge another view")
+        require_cells(netlist, arguments.cell)
         vdd, fclk, c_load, i_load = (corner_value(name) for name in ("VDD", "FCLK", "CLOAD", "ILOAD"))
         folder.mkdir(parents=True, exist_ok=True)
 

@@ -269,6 +269,14 @@ def defined_subcircuits(path):
     return {_subcircuit_header(line)[0] for line in read_lines(path) if line.text.split()[0].lower() == ".subckt"}
 
 
+def require_cells(netlist, names):
+    """Stop when the sign-off netlist lacks a named cell, since a run would then judge another view."""
+    defined = defined_subcircuits(netlist)
+    missing = [name for name in names if name.lower() not in defined]
+    if missing:
+        raise NetlistError(f"{netlist} defines no {', '.join(missing)}, so the run would judge another view")
+
+
 def flatten(deck, cells=None, root="."):
     """Every MOS of a deck, with its nodes named as ngspice names them.
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError, oxide_stress, read_raw
-from netlist import NetlistError, defined_subcircuits, device_nodes, flatten, parse_number
+from netlist import NetlistError, device_nodes, flatten, parse_number, require_cells
 from ngspice_run import RunError, compose, deck_body, settings, simulate
 
 HANG_GUARD_SECONDS = 50 * 60
@@ -66,10 +66,7 @@ def main(argv=None):
         header, netlist, folder = settings("stress")
         if not arguments.deck.is_file():
             raise StressError(f"{arguments.deck}: no such file")
-        defined = defined_subcircuits(netlist)
-        missing = [name for name in arguments.cell if name.lower() not in defined]
-        if missing:
-            raise StressError(f"{netlist} defines no {', '.join(missing)}, so the run would judge another view")
+        require_cells(netlist, arguments.cell)
         devices = flatten(arguments.deck, cells=netlist, root=Path.cwd())
         nodes = device_nodes(devices)
 
