@@ -19,10 +19,10 @@ test: setup
 
 # Pump core layout from its Magic script. Magic exits 0 even when the script stops on an error,
 # so the old GDS goes first and the new one must exist.
-layout:
+layout: setup
 	rm -f build/layout/calboost_pump_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/calboost_pump_core.tcl </dev/null
-	test -s build/layout/calboost_pump_core.gds
+	$(PYTHON) layout/add_extblock.py build/layout/calboost_pump_core.gds
 
 signoff: layout
 	signoff run signoff/calboost_pump_core.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and recomputed its budgets. The table keeps each fault that they could show, how the design answers it, and the run that covers it. R1 to R11 come from the first review, R12 to R18 from the review of the plan's second version, and S1 and S2 from a second reading of the plan against the specification. Bench names are those of ``signoff/calboost.toml`` and ``signoff/calboost_pump_core.toml``.
+The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and recomputed its budgets. The table keeps each fault that they could show, how the design answers it, and the run that covers it. R1 to R11 come from the first review, R12 to R18 from the review of the plan's second version, and S1 and S2 from a second reading of the plan against the specification. The change of the switch wells has a table of its own further down. Bench names are those of ``signoff/calboost.toml`` and ``signoff/calboost_pump_core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
    * - R2
      - When node 1 dips below VDD early in the rise, S1's source junction into its well conducts. That junction is the emitter of a vertical pnp, which sends about half of its current to the substrate, and the MOS model shows none of it.
      - Serious
-     - A pnpMPA is placed beside each switch in the pump (emitter IN, base OUT, collector VSS), and the wake bench reports the charge it takes.
+     - A pnpMPA is placed beside each switch in the pump, and the wake bench reports the charge it takes. Since each well is tied to OUT through a resistor (see below), two pnp share the well as their base, one with the junctions on IN as emitter and one with those on OUT.
      - wake bench figure substrate_pc (unjudged), read at ss_cold with the rise_time row.
    * - R3
      - A doubler clocked by the non-overlapping pumping phases has both flying nodes at VDD in each gap, so its output PMOS return charge from the reservoir twice a cycle.
@@ -90,7 +90,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
    * - R16
      - The pnpMPA well parasitics were placed in the pump and again in the benches, which would double the substrate loss.
      - Minor
-     - Only calboost_pump holds them. Their emitter areas (7.2 um2, 42.88 um) are the pass devices' IN junctions as extracted from the drawn core.
+     - Only calboost_pump holds them. Their emitter areas are the junctions on each side of a switch as extracted from the drawn core (7.2 um2 on IN, 6.04 to 6.38 um2 on OUT), and the drawn well is shared between the two by emitter area.
      - wake bench figure substrate_pc.
    * - R17
      - A layout fault could reuse the clean GDS, and the new drive figures probe nets inside the core.
@@ -130,8 +130,48 @@ Repairs after the first whole circuit
      - The gate reset and an idle precharge of the booster (failure note on the booster start).
      - row rise_time at ss_cold and 1.08 V: 0.702 us before, 0.470 us on the extracted core, inside the 0.5 us stretch row.
    * - Substrate loss
-     - Not mended. It is spent in the first five cycles, where the charge-sharing drop across S1 and S2 forward-biases their source junctions (failure note on the substrate loss). Well switching would mend it and redraws the core.
-     - wake figure substrate_pc in the CI run on the extracted core: 11.2% at ff_hot and 1.08 V, 7.6% at tt and 1.2 V, 2.9% at ss_cold. Listed in signoff/pending.
+     - The loss was spent in the first five cycles, where the charge-sharing drop across S1 and S2 forward-biased their source junctions into wells held at OUT (failure note on the substrate loss). Each well is now tied to OUT through a 2.3 kOhm poly resistor in the switch cell. Switching the wells to the higher terminal, as the plan proposed, was tried first and dropped, because it cost the ss_cold rise time (table below).
+     - wake figure substrate_pc on the extracted core: 11.2% at ff_hot and 1.08 V, 7.6% at tt and 1.2 V and 2.9% at ss_cold before, SUBSTRATE_FIGURES after.
+
+Review of the switch wells
+--------------------------
+
+The plan's answer to a substrate loss over 10% was to switch each well to the higher of IN and OUT. That change, and the resistor tie that replaced it, were worked through the same way. W1 to W3 were found by running the benches on the changed circuit, and W4 and W5 by working the resistor tie through and then reading the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - W1
+     - With the wells switched to the higher terminal, the rise time at ss_cold and 1.08 V grows from 0.470 to 0.676 us, past the 0.5 us stretch row, because the forward body bias that a well on OUT gives in the early transfers is gone.
+     - Serious
+     - The wells are tied to OUT through a resistor instead, which keeps that bias between edges and lets a forward-biased junction charge only the well.
+     - row rise_time_stretch at ss_cold, and the schematic runs in the failure note on the substrate loss.
+   * - W2
+     - With switched wells node 2 no longer drains into VOUT after disable, and a second enable puts 3.86 V across S3's auxiliary device (schematic core, tt, 1.32 V).
+     - Serious
+     - Through the resistor, node 2 drains into VOUT again as it did with the well on OUT, so no stack of its own is needed.
+     - stress bench, row oxide_stress, through both enables.
+   * - W3
+     - A discharge stack on node 1, tried with the switched wells, drags G1 down through S1's auxiliary device, which is on while the pump is idle, so S1 fed the stack from VDD (138 uA at ff_hot and 1.32 V).
+     - Serious
+     - Node 1 has no discharge of its own and rests near VDD, as before.
+     - cycle deck with the supply current saved, run directly in ngspice at ff_hot. No row judges it.
+   * - W4
+     - At a pumping edge OUT rises faster than the well can follow through the resistor, so the junction on OUT conducts for a moment.
+     - Minor
+     - It charges only the well. The wrapper's second pnp per switch takes that junction as its emitter, so the loss is counted.
+     - wake bench figure substrate_pc at every corner.
+   * - W5
+     - The well lags OUT on a falling edge too, which biases the body of the pass device in reverse just as its window opens.
+     - Minor
+     - With about 2.3 kOhm against a well of about 0.1 pF the lag is a fraction of a nanosecond, well inside the phase gap. The least switch drives show it.
+     - wake bench drive figures.
 
 Feedback loops and start-up
 ---------------------------

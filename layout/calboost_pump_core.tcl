@@ -9,8 +9,8 @@ set pass_nf 6
 array set aux_w {S1 4.0 S2 4.0 S3 1.0}
 array set aux_l {S1 0.4 S2 0.4 S3 0.4}
 array set aux_nf {S1 2 S2 2 S3 1}
-set select_w 2.0
-set select_l 0.4
+set res_w 0.5
+set res_l 4.5
 
 # Switch nets, bottom to top of the switch column
 # in_top and out_top are the highest metal levels of the IN and OUT stacks. VDD and VOUT stop below
@@ -97,8 +97,9 @@ foreach name {S1 S2 S3} {
     set aux_cell($name) [pmos_cell $aux_w($name) $aux_l($name) $aux_nf($name)]
     set aux_box($name) [extent $aux_cell($name)]
 }
-set select_cell [pmos_cell $select_w $select_l 1]
-set select_box [extent $select_cell]
+set res_params [dict merge [sg13g2::rppd_defaults] [list w $res_w l $res_l guard 0 bar 0 doports 0]]
+set res_cell [magic::gencell_makecell sg13g2::rppd {*}$res_params]
+set res_box [extent $res_cell]
 set unit_cell [mim_cell $unit_side]
 set boot_cell [mim_cell $boot_side]
 
@@ -151,15 +152,14 @@ proc rails {device} {
     return [dict create lower $lower upper $upper gate $gate]
 }
 
-# One switch: pass device, auxiliary device, bootstrap capacitor and two well selectors in an n-well
-# ringed by taps
-# The pass device's outer strips are IN, its inner strips OUT. The selectors tie the well to the higher
-# of IN and OUT. The cell is placed by the lower edge of the pass diffusion; its n-well starts
-# well_depth lower.
-set well_depth 6.97
+# One switch: pass device, auxiliary device, bootstrap capacitor and well resistor in an n-well ringed
+# by taps
+# The pass device's outer strips are IN, its inner strips OUT. The resistor ties the well's tap ring to
+# OUT. The cell is placed by the lower edge of the pass diffusion; its n-well starts well_depth lower.
+set well_depth 9.37
 proc switch_cell {name x bottom} {
     global pass_cell pass_box pass_l pass_nf aux_cell aux_box aux_l aux_nf boot_cell boot_side switches
-    global select_cell select_box select_w select_l
+    global res_cell res_box
     dict with switches $name {}
 
     # Pass device
@@ -218,50 +218,24 @@ proc switch_cell {name x bottom} {
         name_net $aux_gate m2 $aux_gate_x0 [expr {$y0 - 3.5}] $aux_gate_x1 [expr {$y0 - 2.5}]
     }
 
-    # Well selectors below the auxiliary device
-    # WA (source IN on its left strip, gate OUT) and WB (source OUT on its right strip, gate IN), their
-    # drains facing each other. Both drains drop on Metal1 to the tap ring.
-    lassign $select_box bx1 by1 bx2 by2
-    set select_y1 [expr {$y0 - 2.2}]
-    set select_y0 [expr {$select_y1 - $select_w}]
-    set wa [place_pmos $select_cell $select_box $select_l 1 [expr {$x1 + 0.52 - $bx1 - 0.62}] \
-        [expr {$select_y0 - $by1 - 0.62}]]
-    set wb [place_pmos $select_cell $select_box $select_l 1 [expr {[dict get $wa x1] + 0.5 - $bx1 - 0.62}] \
-        [expr {$select_y0 - $by1 - 0.62}]]
-    lassign [dict get $wa strips] wa_source wa_drain
-    lassign [dict get $wb strips] wb_drain wb_source
-    set select_drains [list $wa_drain $wb_drain]
-    set pad_y0 [expr {$y0 - 3.4}]
-    set pad_y1 [expr {$y0 - 2.4}]
-    set gate_y0 [expr {$select_y1 + 0.075}]
-    set gate_y1 [expr {$select_y1 + 0.6}]
-    set in_y0 [expr {$y0 - 1.3}]
-    set in_y1 [expr {$y0 - 0.3}]
-
-    # WA source to the IN stack on Metal2, along the diffusion
-    area m2 [expr {$lane_x1 - 0.2}] $pad_y0 [expr {$wa_source + 0.13}] $pad_y1
-    area via1 [expr {$wa_source - 0.1}] [expr {$pad_y0 + 0.1}] [expr {$wa_source + 0.1}] [expr {$pad_y1 - 0.1}]
-
-    # WB gate up to an IN rail on Metal2, which S2 and S3 already have for their auxiliary gates
-    set wb_gate [expr {$wb_drain + [dict get $wb pitch] / 2}]
-    area m2 [expr {$wb_gate - 0.25}] $gate_y0 [expr {$wb_gate + 0.25}] $in_y1
-    area m2 [expr {$lane_x1 - 0.2}] $in_y0 [expr {$wb_gate + 0.25}] $in_y1
-
-    # WA gate and WB source down from the OUT strip on Metal4
-    set wa_gate [expr {$wa_source + [dict get $wa pitch] / 2}]
-    set out_x1 [expr {max($source_x1, $wb_source + 0.25)}]
-    area m3 $source_x1 $source_y0 $out_x1 $source_y1
-    foreach {column bottom top} [list $wa_gate $gate_y0 $gate_y1 $wb_source $pad_y0 $pad_y1] {
-        set c0 [expr {$column - 0.25}]
-        set c1 [expr {$column + 0.25}]
-        area m2 $c0 $bottom $c1 $top
-        area m3 $c0 $bottom $c1 $top
-        area m4 $c0 $bottom $c1 $source_y1
-        cut 2 $c0 $bottom $c1 $top
-        cut 3 $c0 $bottom $c1 $top
-        cut 3 $c0 $source_y0 $c1 $source_y1
-    }
-    area via1 [expr {$wb_source - 0.1}] [expr {$pad_y0 + 0.1}] [expr {$wb_source + 0.1}] [expr {$pad_y1 - 0.1}]
+    # Well resistor below the auxiliary device, from the tap ring up to OUT
+    # Its lower head drops on Metal1 to the ring, its upper head climbs to the OUT strip on Metal4.
+    set res_x [expr {$x1 + 1.2}]
+    set res_y [expr {$y0 - 4.7}]
+    place $res_cell $res_x $res_y
+    lassign $res_box rx0 ry0 rx1 ry1
+    set head_y0 [expr {$res_y + $ry1 - 0.6}]
+    set head_y1 [expr {$res_y + $ry1}]
+    set c0 [expr {$res_x - 0.25}]
+    set c1 [expr {$res_x + 0.25}]
+    area m2 $c0 $head_y0 $c1 $head_y1
+    area m3 $c0 $head_y0 $c1 $head_y1
+    area m4 $c0 $head_y0 $c1 $source_y1
+    cut 2 $c0 $head_y0 $c1 $head_y1
+    cut 3 $c0 $head_y0 $c1 $head_y1
+    cut 3 $c0 $source_y0 $c1 $source_y1
+    set tie_y1 [expr {$res_y + $ry0 + 0.2}]
+    area m2 $c0 [expr {$res_y + $ry0}] $c1 [expr {$res_y + $ry0 + 0.4}]
 
     # Gate up to TopMetal1 beside the bootstrap capacitor
     set stack_x0 [expr {$aux_gate_x1 + 0.6}]
@@ -285,7 +259,7 @@ proc switch_cell {name x bottom} {
     area m4 {*}$fb_box
     cut 4 [expr {$boot_x1 - 2.0}] [expr {$boot_y0 + 0.5}] $boot_x1 [expr {$boot_y0 + 2.5}]
 
-    # N-well with its tap ring, which the selectors' drains reach on Metal1
+    # N-well with its tap ring, which the resistor's lower head reaches on Metal1
     set ring_x0 [expr {$x0 - 0.75}]
     set ring_y0 [expr {$y0 - $::well_depth + 0.77}]
     set ring_x1 [expr {$boot_x1 + 0.75}]
@@ -294,12 +268,9 @@ proc switch_cell {name x bottom} {
     sg13g2::hvnwell_draw
     lappend ::thick_oxide [snap [expr {$ring_x0 - 0.42}]] [snap [expr {$ring_y0 - 0.42}]] \
         [snap [expr {$ring_x1 + 0.42}]] [snap [expr {$ring_y1 + 0.42}]]
-    foreach drain $select_drains {
-        area m1 [expr {$drain - 0.13}] [expr {$ring_y0 + 0.07}] [expr {$drain + 0.13}] [expr {$select_y0 + 0.1}]
-    }
-    set drain [lindex $select_drains 0]
-    name_net W[string index $name 1] m1 [expr {$drain - 0.13}] [expr {$ring_y0 + 0.5}] [expr {$drain + 0.13}] \
-        [expr {$select_y0 - 0.5}]
+    area m1 [expr {$res_x - 0.23}] [expr {$ring_y0 + 0.07}] [expr {$res_x + 0.23}] $tie_y1
+    name_net W[string index $name 1] m1 [expr {$res_x - 0.23}] [expr {$ring_y0 + 0.3}] [expr {$res_x + 0.23}] \
+        [expr {$ring_y0 + 0.6}]
 
     return [dict create lane [list $lane_x0 $lane_x1] in $in_box out $out_box fb $fb_box \
         well [list [expr {$ring_x0 - 0.77}] [expr {$ring_y0 - 0.77}] [expr {$ring_x1 + 0.77}] [expr {$ring_y1 + 0.77}]]]

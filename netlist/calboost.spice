@@ -9,7 +9,7 @@
 
 .subckt calboost VDD VSS CLK VREF EN TEST SEQ_ENABLE SEQ_DISCHARGE VOUT PG
 XCLOCKGEN VDD VSS CLK EN TEST SEQ_ENABLE SEQ_DISCHARGE FB13_DONE FB2_DONE P1 P2 A13 A2 A13_AUX BCLK BCLK_B DISCHARGE DETECT_ON calboost_clockgen
-XPUMP VDD VSS P1 P2 A13 A2 A13_AUX BCLK BCLK_B DETECT_ON VOUT N2 FB13_DONE FB2_DONE calboost_pump
+XPUMP VDD VSS P1 P2 A13 A2 A13_AUX BCLK BCLK_B DETECT_ON VOUT FB13_DONE FB2_DONE calboost_pump
 XDETECTOR VDD VSS VOUT VREF DETECT_ON PG calboost_detector
-XDISCHARGE VSS VOUT N2 DISCHARGE VDD calboost_discharge
+XDISCHARGE VSS VOUT DISCHARGE VDD calboost_discharge
 .ends calboost

@@ -2,7 +2,7 @@
 
 calboost is a fast-wake gate-drive charge pump for a power-management chip on IHP SG13G2. It lifts the gate of a high-side NMOS load switch on a 1.2 V rail to a 2.5 V power-good level within 1 us of enable, so the PMU can duty-cycle that rail. It runs from 1.08 to 1.32 V and -40 to 125 C, from a 25 MHz clock and a 0.8 V reference, into a 10 pF gate with 2 uA of leakage.
 
-The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS devices in their own n-wells, and two small cross-coupled PMOS in each well tie it to whichever terminal is higher. Each switch has an auxiliary PMOS and a bootstrap capacitor, and a clock booster drives the bootstrap capacitors with control phases that swing from 0 to about 2 VDD, so the switches stay in triode as the output nears steady state. The auxiliary device resets each switch gate to the switch's output before its window, helped by a short gap in which both pumping plates are low. A four-phase generator closes its non-overlap loop through VDD-domain copies of the boosted phases, and the booster is precharged to VDD while the pump is idle. A divider and comparator flag power-good, cascoded switches discharge the gate and the second pump node at power-down, and a SystemVerilog sequencer can take the pump over for self-test.
+The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS devices in their own n-wells, tied to the higher terminal. Each switch has an auxiliary PMOS and a bootstrap capacitor, and a clock booster drives the bootstrap capacitors with control phases that swing from 0 to about 2 VDD, so the switches stay in triode as the output nears steady state. The auxiliary device resets each switch gate to the switch's output before its window, helped by a short gap in which both pumping plates are low. A four-phase generator closes its non-overlap loop through VDD-domain copies of the boosted phases, and the booster is precharged to VDD while the pump is idle. A divider and comparator flag power-good, a cascoded switch discharges the gate at power-down, and a SystemVerilog sequencer can take the pump over for self-test.
 
 The pump core (C1 and C2 as one interdigitated array, the three switch cells and a substrate-tie ring) is drawn in Magic by `layout/calboost_pump_core.tcl` and simulated from its extracted netlist in every whole-circuit bench. The other blocks are hand-written schematics.
 
@@ -66,9 +66,9 @@ Outside CI, `make crossings` ran each block's shortest bench at slow and hot, fa
 
 ![Pump core layout](doc/pump_core_layout.png)
 
-The core measures 148.9 by 126.0 um (18,769 um2 as signoff reports it, against the plan's 0.035 mm2 budget, a goal of calboost_pump_core.toml). C1 and C2 are sixteen 1 pF units in a 4 by 4 checkerboard, so both centroids sit at the array's centre, with 2 um metal dummy strips on VSS around it. Each switch cell sits in its own n-well with its two well selectors, the well is a port of the core (W1 to W3) so that the pump wrapper can hang the substrate pnp on it, and a p+ ring on VSS surrounds the core. Every port and the three switch gates (G1, G2, G3) are labelled in the top cell. The kit's KLayout deck finds no DRC error, and LVS matches all 31 devices and 13 ports. The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
+The core measures 148.9 by 126.0 um (18,769 um2 as signoff reports it, against the plan's 0.035 mm2 budget, a goal of calboost_pump_core.toml). C1 and C2 are sixteen 1 pF units in a 4 by 4 checkerboard, so both centroids sit at the array's centre, with 2 um metal dummy strips on VSS around it. Each switch cell sits in its own n-well tied to its output, and a p+ ring on VSS surrounds the core. Every port and the three switch gates (G1, G2, G3) are labelled in the top cell. The kit's KLayout deck finds no DRC error, and LVS matches all 25 devices and 10 ports. The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
 
-`layout/rule_check.py` measures two of the kit's rules on the core's GDS by itself: LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It judged 58 line pairs and found no violation. LU.b finds no N+ area outside a well on this core, since the core holds only PMOS in wells, n-taps, MIM units and the p+ ring, so on the core that rule judges nothing and passes vacuously. It becomes a real check once an NMOS block is drawn. Its tests draw their own geometry on both sides of every bound. On a test layout the kit's own deck passed two wide Metal5 lines 0.59 um apart and N+ areas beyond 20 um of a tie, which this script flags, so the script stands in for both rules (listed in `signoff/pending` as a 'tool:' item).
+`layout/rule_check.py` measures two of the kit's rules on the core's GDS by itself: LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It judged 57 line pairs and found no violation. LU.b finds no N+ area outside a well on this core, since the core holds only PMOS in wells, n-taps, MIM units and the p+ ring, so on the core that rule judges nothing and passes vacuously. It becomes a real check once an NMOS block is drawn. Its tests draw their own geometry on both sides of every bound. On a test layout the kit's own deck passed two wide Metal5 lines 0.59 um apart and N+ areas beyond 20 um of a tie, which this script flags, so the script stands in for both rules (listed in `signoff/pending` as a 'tool:' item).
 
 ### Feedback loops and start-up
 
@@ -97,7 +97,7 @@ CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both co
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/merged_switch_wells.patch` | S2 and S3 drawn in one n-well, which shorts W2 to W3 | LVS of the rebuilt core (calboost_pump_core.toml) |
+| `tests/faults/merged_switch_wells.patch` | S2 and S3 drawn in one n-well | LVS of the rebuilt core (calboost_pump_core.toml) |
 | `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold |
 | `tests/faults/doubler_flying_cap_mistyped.patch` | one of the doubler's flying capacitors typed 3.16 um wide for 31.6 um, which moves the model's R_EQ | row function at ss_cold, where VOUT stops near 2.4 V and the cycle bench finds no PG within 1 us of either enable. The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
 | `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
