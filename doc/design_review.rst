@@ -131,7 +131,7 @@ Repairs after the first whole circuit
      - row rise_time at ss_cold and 1.08 V: 0.702 us before, 0.470 us on the extracted core, inside the 0.5 us stretch row.
    * - Substrate loss
      - The loss was spent in the first five cycles, where the charge-sharing drop across S1 and S2 forward-biased their source junctions into wells held at OUT (failure note on the substrate loss). Each well is now tied to OUT through a 2.3 kOhm poly resistor in the switch cell. Switching the wells to the higher terminal, as the plan proposed, was tried first and dropped, because it cost the ss_cold rise time (table below).
-     - wake figure substrate_pc on the extracted core: 11.2% at ff_hot and 1.08 V, 7.6% at tt and 1.2 V and 2.9% at ss_cold before, SUBSTRATE_FIGURES after.
+     - wake figure substrate_pc on the extracted core: 11.2% at ff_hot and 1.08 V, 7.6% at tt and 1.2 V and 2.9% at ss_cold before, 3.5% at ff_hot and 1.08 V, 2.9% at tt and 1.2 V and 1.7% at ss_cold after, and the rise time at ss_cold is 0.486 us.
 
 Review of the switch wells
 --------------------------
@@ -170,7 +170,7 @@ The plan's answer to a substrate loss over 10% was to switch each well to the hi
    * - W5
      - The well lags OUT on a falling edge too, which biases the body of the pass device in reverse just as its window opens.
      - Minor
-     - With about 2.3 kOhm against a well of about 0.1 pF the lag is a fraction of a nanosecond, well inside the phase gap. The least switch drives show it.
+     - With about 2.3 kOhm against a well of under 0.1 pF the lag is a fraction of a nanosecond, shorter than the phase gap. The least switch drives show it.
      - wake bench drive figures.
 
 Feedback loops and start-up

@@ -2,7 +2,7 @@
 
 calboost is a fast-wake gate-drive charge pump for a power-management chip on IHP SG13G2. It lifts the gate of a high-side NMOS load switch on a 1.2 V rail to a 2.5 V power-good level within 1 us of enable, so the PMU can duty-cycle that rail. It runs from 1.08 to 1.32 V and -40 to 125 C, from a 25 MHz clock and a 0.8 V reference, into a 10 pF gate with 2 uA of leakage.
 
-The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS devices in their own n-wells, tied to the higher terminal. Each switch has an auxiliary PMOS and a bootstrap capacitor, and a clock booster drives the bootstrap capacitors with control phases that swing from 0 to about 2 VDD, so the switches stay in triode as the output nears steady state. The auxiliary device resets each switch gate to the switch's output before its window, helped by a short gap in which both pumping plates are low. A four-phase generator closes its non-overlap loop through VDD-domain copies of the boosted phases, and the booster is precharged to VDD while the pump is idle. A divider and comparator flag power-good, a cascoded switch discharges the gate at power-down, and a SystemVerilog sequencer can take the pump over for self-test.
+The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS devices in their own n-wells, each well tied to the switch's output through a 2.3 kOhm poly resistor. The well then follows the output between clock edges, and a source junction that a charge-sharing edge forward-biases only charges the well, so little charge reaches the substrate. Each switch has an auxiliary PMOS and a bootstrap capacitor, and a clock booster drives the bootstrap capacitors with control phases that swing from 0 to about 2 VDD, so the switches stay in triode as the output nears steady state. The auxiliary device resets each switch gate to the switch's output before its window, helped by a short gap in which both pumping plates are low. A four-phase generator closes its non-overlap loop through VDD-domain copies of the boosted phases, and the booster is precharged to VDD while the pump is idle. A divider and comparator flag power-good, a cascoded switch discharges the gate at power-down, and a SystemVerilog sequencer can take the pump over for self-test.
 
 The pump core (C1 and C2 as one interdigitated array, the three switch cells and a substrate-tie ring) is drawn in Magic by `layout/calboost_pump_core.tcl` and simulated from its extracted netlist in every whole-circuit bench. The other blocks are hand-written schematics.
 
@@ -26,47 +26,47 @@ The figures below come from `signoff run signoff/calboost.toml` and `signoff run
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | View | Run (bench, conditions) |
 |---|---|---|---|---|---|---|
-| Rise time, enable to power-good | at most 1.0 us | 0.387 us | 0.470 us | 0.344 us | extracted core | wake, each corner at 1.08 V |
-| Output minus supply at 2 uA | at least 1.6 V | 2.004 V | 1.994 V | 2.006 V | extracted core | wake, each corner at 1.08 V |
-| Supply power | at most 0.3 mW | 0.157 mW | | | extracted core | wake, tt at 1.2 V and 27 C |
-| Largest oxide voltage | at most 3.0 V | 2.571 V | 2.567 V | 2.573 V | extracted core | stress, each corner at 1.32 V, two enables |
+| Rise time, enable to power-good | at most 1.0 us | 0.387 us | 0.486 us | 0.326 us | extracted core | wake, each corner at 1.08 V |
+| Output minus supply at 2 uA | at least 1.6 V | 1.964 V | 1.956 V | 1.959 V | extracted core | wake, each corner at 1.08 V |
+| Supply power | at most 0.3 mW | 0.170 mW | | | extracted core | wake, tt at 1.2 V and 27 C |
+| Largest oxide voltage | at most 3.0 V | 2.575 V | 2.666 V | 2.564 V | extracted core | stress, each corner at 1.32 V, two enables |
 | Power-good threshold, mean -3 sigma to mean +3 sigma | 2.4 to 2.6 V | 2.472 to 2.540 V (range of the three corners) | | | schematic (detector alone) | detector, 30 mismatch samples a corner |
-| Self-test count error | at most 1 | 0 (count 7) | 0 (count 11) | 0 (count 6) | extracted core | selftest, each corner |
+| Self-test count error | at most 1 | 0 (count 7) | 0 (count 12) | 0 (count 5) | extracted core | selftest, each corner |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle, each corner |
-| Supply settled to power-good | at most 1.0 us | 0.094 us | 0.372 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
-| Model rise time against transistors | at most 10% | 0.35% | 2.0% | 2.0% | model against extracted core | model, each corner at its own supply |
+| Supply settled to power-good | at most 1.0 us | 0.097 us | 0.390 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
+| Model rise time against transistors | at most 10% | 1.9% | 2.9% | 3.9% | model against extracted core | model, each corner at its own supply |
 | Sequencer bench failures | 0 | 0 of 374 checks | | | RTL and model in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
 | Worst slack, slow Liberty, 5% derate | at least 0 ns | 0.389 ns | | | stock flow | flow |
 | Worst slack, fast Liberty, 5% derate | at least 0 ns | 0.135 ns | | | stock flow | flow |
-| Rise time (stretch) | at most 0.5 us | 0.387 us | 0.470 us | 0.344 us | extracted core | wake, each corner at 1.08 V |
-| Wake energy (stretch) | at most 0.4 nJ | 0.219 nJ | | | extracted core | wake, tt at 1.2 V and 27 C |
+| Rise time (stretch) | at most 0.5 us | 0.387 us | 0.486 us | 0.326 us | extracted core | wake, each corner at 1.08 V |
+| Wake energy (stretch) | at most 0.4 nJ | 0.200 nJ | | | extracted core | wake, tt at 1.2 V and 27 C |
 
 The wake bench also prints figures that no row of the specification judges. They come from the same runs. The drive of a switch is the mean source-gate voltage over each of its windows (the higher channel terminal less the gate), least over the ten settled periods.
 
 | Figure | tt, 1.08 V | tt, 1.2 V | ss_cold, 1.08 V | ff_hot, 1.08 V |
 |---|---|---|---|---|
-| VBST, settled (2 VDD would be 2.16 or 2.4 V) | 1.911 V | 2.123 V | 1.790 V | 1.908 V |
-| Charge lost to the substrate pnp, enable to PG | 6.4% | 7.6% | 2.9% | 11.2% |
-| Least source-gate drive of S1, S2, S3 | 1.31, 1.21, 1.38 V | 1.43, 1.32, 1.53 V | 1.24, 1.15, 1.29 V | 1.26, 1.16, 1.38 V |
-| Least opening guard, P1 edge to window | 1.81 ns | 1.48 ns | 2.09 ns | 1.84 ns |
-| Least closing guard, window to P1 edge | 2.48 ns | 1.83 ns | 2.88 ns | 2.10 ns |
+| VBST, settled (2 VDD would be 2.16 or 2.4 V) | 1.911 V | 2.124 V | 1.790 V | 1.908 V |
+| Charge lost to the substrate pnp, enable to PG | 2.7% | 2.9% | 1.7% | 3.5% |
+| Least source-gate drive of S1, S2, S3 | 1.30, 1.18, 1.39 V | 1.43, 1.28, 1.53 V | 1.24, 1.12, 1.30 V | 1.26, 1.13, 1.39 V |
+| Least opening guard, P1 edge to window | 1.80 ns | 1.48 ns | 2.08 ns | 1.83 ns |
+| Least closing guard, window to P1 edge | 2.47 ns | 1.83 ns | 2.87 ns | 2.10 ns |
 | Least window width | 14.9 ns | 16.0 ns | 14.0 ns | 15.3 ns |
 
-Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt and 1.2 V, and 0.71, 0.69 and 1.20 V at ss_cold (schematic core, failure note on the gate reset). The substrate loss at ff_hot is over the plan's 10% bound and is listed in `signoff/pending`. The startup bench prints vbst_ready_us, the time from the supply settling to VBST passing 1.5 VDD: 0 us at tt and ff_hot (VBST was past it before the supply settled) and 0.146 us at ss_cold.
+Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt and 1.2 V, and 0.71, 0.69 and 1.20 V at ss_cold (schematic core, failure note on the gate reset). With the wells held at OUT the substrate took 11.2% of the wake charge at ff_hot and 1.08 V, over the plan's 10% bound. The well resistors brought it to the figures above (failure note on the substrate loss). The startup bench prints vbst_ready_us, the time from the supply settling to VBST passing 1.5 VDD: 0 us at tt and ff_hot (VBST was past it before the supply settled) and 0.146 us at ss_cold.
 
 ![VOUT and PG waking at tt](doc/wake_tt.png)
 
 The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C, with the extracted core (`make doc-plots`). doc/datasheet.md has the curves at every corner, the model's curves, the pins and the self-test protocol for a designer who places calboost.
 
-Outside CI, `make crossings` ran each block's shortest bench at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and every row held (rise time 0.34 to 0.44 us, output over supply at least 1.986 V, no cycle errors, threshold 2.503 to 2.506 V without mismatch). Its stress run at ss, -40 C, 1.32 V with the high MIM corner gave 2.581 V. `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.454 to 0.478 us, window at least 13.7 ns, guards at least 2.0 ns, and switch drives at least 1.24, 1.14 and 1.29 V. doc/crossings.md and doc/mismatch.md hold every figure with its command.
+Outside CI, `make crossings` ran each block's shortest bench at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and every row held (rise time 0.34 to 0.44 us, output over supply at least 1.986 V, no cycle errors, threshold 2.503 to 2.506 V without mismatch). Its stress run at ss, -40 C, 1.32 V with the high MIM corner gave 2.581 V. `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.476 to 0.492 us, window at least 13.8 ns, guards at least 2.0 ns, and switch drives at least 1.22, 1.10 and 1.28 V. doc/crossings.md and doc/mismatch.md hold every figure with its command.
 
 ### Pump core layout
 
 ![Pump core layout](doc/pump_core_layout.png)
 
-The core measures 148.9 by 126.0 um (18,769 um2 as signoff reports it, against the plan's 0.035 mm2 budget, a goal of calboost_pump_core.toml). C1 and C2 are sixteen 1 pF units in a 4 by 4 checkerboard, so both centroids sit at the array's centre, with 2 um metal dummy strips on VSS around it. Each switch cell sits in its own n-well tied to its output, and a p+ ring on VSS surrounds the core. Every port and the three switch gates (G1, G2, G3) are labelled in the top cell. The kit's KLayout deck finds no DRC error, and LVS matches all 25 devices and 10 ports. The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
+The core measures 148.9 by 126.0 um (18,769 um2 as signoff reports it, against the plan's 0.035 mm2 budget, a goal of calboost_pump_core.toml). C1 and C2 are sixteen 1 pF units in a 4 by 4 checkerboard, so both centroids sit at the array's centre, with 2 um metal dummy strips on VSS around it. Each switch cell sits in its own n-well, whose tap ring is tied to the switch's output through an rppd resistor (0.5 by 4.5 um) below the auxiliary device, and a p+ ring on VSS surrounds the core. The wells are ports of the core (W1 to W3), because the pump wrapper hangs the substrate pnp on them. Every port and the three switch gates (G1, G2, G3) are labelled in the top cell. Magic's GDS leaves the EXTBlock layer off its rppd cells, so `layout/add_extblock.py` draws it over each resistor's pSD as the last step of `make layout`. The kit's KLayout deck finds no DRC error, and LVS matches uniquely, the three resistors and 13 ports included. The picture is drawn by `layout/plot_layout.py` (`make layout-plot`).
 
 `layout/rule_check.py` measures two of the kit's rules on the core's GDS by itself: LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. It judged 57 line pairs and found no violation. LU.b finds no N+ area outside a well on this core, since the core holds only PMOS in wells, n-taps, MIM units and the p+ ring, so on the core that rule judges nothing and passes vacuously. It becomes a real check once an NMOS block is drawn. Its tests draw their own geometry on both sides of every bound. On a test layout the kit's own deck passed two wide Metal5 lines 0.59 um apart and N+ areas beyond 20 um of a tie, which this script flags, so the script stands in for both rules (listed in `signoff/pending` as a 'tool:' item).
 
@@ -97,7 +97,7 @@ CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both co
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/merged_switch_wells.patch` | S2 and S3 drawn in one n-well | LVS of the rebuilt core (calboost_pump_core.toml) |
+| `tests/faults/merged_switch_wells.patch` | S2 and S3 drawn in one n-well, which shorts their well nets W2 and W3 | LVS of the rebuilt core (calboost_pump_core.toml) |
 | `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold |
 | `tests/faults/doubler_flying_cap_mistyped.patch` | one of the doubler's flying capacitors typed 3.16 um wide for 31.6 um, which moves the model's R_EQ | row function at ss_cold, where VOUT stops near 2.4 V and the cycle bench finds no PG within 1 us of either enable. The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
 | `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
@@ -108,7 +108,7 @@ CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both co
 |---|---|
 | netlist/ | one hand-written subcircuit a file, with the reasons for sizes beside the devices |
 | bench/ | ngspice decks, one a bench, and the configurations of the crossing and mismatch runs |
-| layout/ | the Magic script of the pump core, the own rule checks and the layout picture script |
+| layout/ | the Magic script of the pump core, the step that adds EXTBlock to its resistors, the own rule checks and the layout picture script |
 | python/ | sizing script, waveform measurements (rise time, cycle count, oxide stress, switch drive), the netlist reader, the shared ngspice run of the command benches, bench post-processing, the model's fit and bench, the logic bench, and the run records and plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | rtl/, tb/ | the self-test sequencer and the real-number pump model, the sequencer's self-checking bench and reset test, and the model's wake and record benches |

@@ -50,24 +50,24 @@ The whole-circuit figures come from the CI run of `signoff run signoff/calboost.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| Rise time, enable to power-good, VDD 1.08 V | at most 1.0 us | 0.387 us | 0.470 us | 0.344 us | extracted core | wake |
-| Output minus supply at 2 uA, VDD 1.08 V | at least 1.6 V | 2.004 V | 1.994 V | 2.006 V | extracted core | wake |
-| Supply power, 1.2 V, 27 C | at most 0.3 mW | 0.157 mW | | | extracted core | wake |
-| Largest oxide voltage, 1.32 V | at most 3.0 V | 2.571 V | 2.567 V | 2.573 V | extracted core | stress, two enables |
+| Rise time, enable to power-good, VDD 1.08 V | at most 1.0 us | 0.387 us | 0.486 us | 0.326 us | extracted core | wake |
+| Output minus supply at 2 uA, VDD 1.08 V | at least 1.6 V | 1.964 V | 1.956 V | 1.959 V | extracted core | wake |
+| Supply power, 1.2 V, 27 C | at most 0.3 mW | 0.170 mW | | | extracted core | wake |
+| Largest oxide voltage, 1.32 V | at most 3.0 V | 2.575 V | 2.666 V | 2.564 V | extracted core | stress, two enables |
 | Power-good threshold, mean minus and plus 3 sigma | 2.4 to 2.6 V | 2.472 to 2.540 V over the three corners | | | schematic | detector, 30 mismatch samples a corner |
-| Self-test count error | at most 1 cycle | 0 (count 7) | 0 (count 11) | 0 (count 6) | extracted core | selftest |
+| Self-test count error | at most 1 cycle | 0 (count 7) | 0 (count 12) | 0 (count 5) | extracted core | selftest |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle |
-| Supply settled to power-good | at most 1.0 us | 0.094 us | 0.372 us | 0 us | extracted core | startup |
-| Model rise time against the transistors | at most 10% | 0.35% | 2.0% | 2.0% | model and extracted core | model |
+| Supply settled to power-good | at most 1.0 us | 0.097 us | 0.390 us | 0 us | extracted core | startup |
+| Model rise time against the transistors | at most 10% | 1.9% | 2.9% | 3.9% | model and extracted core | model |
 | Sequencer bench failures | 0 | 0 of 374 checks | | | RTL in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
 | Worst slack, slow Liberty, 5% derate | at least 0 ns | 0.389 ns | | | stock flow | flow |
 | Worst slack, fast Liberty, 5% derate | at least 0 ns | 0.135 ns | | | stock flow | flow |
-| Rise time (stretch) | at most 0.5 us | 0.387 us | 0.470 us | 0.344 us | extracted core | wake |
-| Wake energy, 1.2 V, 27 C (stretch) | at most 0.4 nJ | 0.219 nJ | | | extracted core | wake |
+| Rise time (stretch) | at most 0.5 us | 0.387 us | 0.486 us | 0.326 us | extracted core | wake |
+| Wake energy, 1.2 V, 27 C (stretch) | at most 0.4 nJ | 0.200 nJ | | | extracted core | wake |
 
-The pump core measures 148.9 by 126.0 um (18,769 um2). The kit's DRC finds no error on it and LVS matches all 25 devices and 10 ports (`signoff run signoff/calboost_pump_core.toml`).
+The pump core measures 148.9 by 126.0 um (18,769 um2). The kit's DRC finds no error on it and LVS matches it uniquely with the schematic (`signoff run signoff/calboost_pump_core.toml`).
 
 ## Main curves
 
@@ -85,7 +85,7 @@ The model's VOUT through a load step from 0 to 20 uA and back, at each corner's 
 
 ![Pump core layout](pump_core_layout.png)
 
-The drawn pump core (`make layout-plot`). C1 and C2 are sixteen 1 pF units in a 4 by 4 checkerboard with dummy strips, the three switch cells sit in their own n-wells at the bottom, and a p+ ring on VSS surrounds the core.
+The drawn pump core (`make layout-plot`). C1 and C2 are sixteen 1 pF units in a 4 by 4 checkerboard with dummy strips, the three switch cells sit in their own n-wells at the bottom right, each well tied to the switch's output through a small poly resistor, and a p+ ring on VSS surrounds the core.
 
 ## The model
 
@@ -103,17 +103,17 @@ The model bench (`python/model.py`) fits the parameters at each corner from thre
 
 | Parameter | tt, 1.2 V | ss_cold, 1.08 V | ff_hot, 1.32 V |
 |---|---|---|---|
-| GAIN | 2.897 | 2.888 | 2.911 |
-| R_EQ | 10.96 kOhm | 12.43 kOhm | 10.60 kOhm |
-| C_EQ | 5.66 pF | 4.93 pF | 6.54 pF |
-| T_START | -10.7 ns | 12.1 ns | -22.9 ns |
+| GAIN | 2.851 | 2.853 | 2.847 |
+| R_EQ | 10.35 kOhm | 12.33 kOhm | 9.56 kOhm |
+| C_EQ | 5.61 pF | 5.22 pF | 6.23 pF |
+| T_START | -12.9 ns | 11.9 ns | -23.8 ns |
 | PG_RISE, PG_FALL | 2.505, 2.444 V | 2.506, 2.466 V | 2.504, 2.405 V |
-| T_PG | 87.8 ns | 157 ns | 55.4 ns |
+| T_PG | 89.2 ns | 163 ns | 55.1 ns |
 | R_DIVIDER | 2.07 MOhm | 3.01 MOhm | 1.24 MOhm |
-| R_DISCHARGE | 12.3 kOhm | 19.0 kOhm | 10.7 kOhm |
-| Model rise time | 0.300 us | 0.480 us | 0.220 us |
-| Transistor rise time | 0.301 us | 0.470 us | 0.224 us |
-| Error | 0.35% | 2.0% | 2.0% |
+| R_DISCHARGE | 12.2 kOhm | 18.6 kOhm | 10.5 kOhm |
+| Model rise time | 0.293 us | 0.500 us | 0.205 us |
+| Transistor rise time | 0.287 us | 0.486 us | 0.197 us |
+| Error | 1.9% | 2.9% | 3.9% |
 
 For comparison, N / (C f) with N = 2, C = 8 pF and f = 25 MHz gives 10 kOhm, and the book's C_TOT / 3 gives 5.3 pF. A negative T_START means that the output starts faster than the exponential, because the pump nodes are precharged near VDD while idle and share their charge with VOUT at the enable. The model applies it as a head start.
 
@@ -132,14 +132,13 @@ With TEST high, a rising edge on the sequencer's en starts one test. The request
 | SEQ_ENABLE low, done high | first bit + 9 |
 | SEQ_DISCHARGE high | first bit + 10 |
 
-pass is 1 when the count lies within window_low to window_high inclusive. A count of 255 is a timeout, about 10.2 us at 25 MHz, and shifts out pass 0 with done still raised. A second request while a test runs is ignored, and TEST low returns the sequencer to idle at once. In the transistor runs the counts were 7 at tt, 11 at ss_cold and 6 at ff_hot, so a window of 5 to 25 passes a healthy pump with margin at every corner.
+pass is 1 when the count lies within window_low to window_high inclusive. A count of 255 is a timeout, about 10.2 us at 25 MHz, and shifts out pass 0 with done still raised. A second request while a test runs is ignored, and TEST low returns the sequencer to idle at once. In the transistor runs the counts were 7 at tt, 12 at ss_cold and 5 at ff_hot, so a window of 3 to 25 passes a healthy pump with margin at every corner.
 
 ## Known limits
 
-The first and last of these stay open in `signoff/pending`, with their best figures.
+The last of these stays open in `signoff/pending` as a 'tool:' item.
 
-- Substrate loss. At ff_hot and 1.08 V, 11.2% of the wake charge flows into the substrate through the switches' vertical pnp, over the plan's 10% bound (7.6% at tt and 1.2 V, 2.9% at ss_cold). It is spent in the first five cycles. Every row is met with the pnp simulated. Switching each well to the higher terminal would mend it and redraws the core.
-- VBST at ss_cold settles at 1.79 V, 83% of 2 VDD, where the plan expected near 2 VDD. No row judges it, and the rise time still meets its stretch row.
+- VBST at ss_cold settles at 1.79 V, 83% of 2 VDD, where the plan expected near 2 VDD. No row judges it, and the rise time still meets its stretch row, with little to spare: 0.486 us against 0.5 us at ss_cold and 1.08 V, and 0.492 us in the slowest of the ten mismatch samples (doc/mismatch.md).
 - The kit's KLayout deck passes two rules that it should flag (wide Metal5 spacing and LU.b), so `layout/rule_check.py` stands in for both on the core.
 
 Note also that the doubler degrades steeply once its flying capacitors shrink, because nothing holds VBST at VDD while the pump is enabled. In wake runs at ss_cold and 1.08 V on patched copies (`signoff sim signoff/calboost.toml wake --corner ss_cold --at vdd=1.08`), both capacitors at 43% of their area gave VBST 1.29 V and a rise time of 0.65 us, one of them at 10% left VBST near VDD and VOUT at 2.40 V after 3 us, so PG never rose, and both at 18.5% let VBST fall to 0.94 V. The planted fault of the doubler is the second of these, and the cycle bench catches it at ss_cold.

@@ -16,18 +16,18 @@ Rows: 12 met, 3 recorded with no limit.
 
 | Row | Name | Limit | Unit | ss_cold vdd=1.08 | ss_cold temp=27 vdd=1.2 | ss_cold vdd=1.08 sample 1 | ss_cold vdd=1.08 sample 2 | ss_cold vdd=1.08 sample 3 | ss_cold vdd=1.08 sample 4 | ss_cold vdd=1.08 sample 5 | ss_cold vdd=1.08 sample 6 | ss_cold vdd=1.08 sample 7 | ss_cold vdd=1.08 sample 8 | ss_cold vdd=1.08 sample 9 | ss_cold vdd=1.08 sample 10 | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.47034 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic |
-| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.9942 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic |
-| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.14736 |  |  |  |  |  |  |  |  |  |  | met on the schematic |
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.47034 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic (stretch) |
-| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.21446 |  |  |  |  |  |  |  |  |  |  | met on the schematic (stretch) |
-| Enable to power-good at VDD 1.08 V, each mismatch sample | rise_time_mismatch | at most 1 | us |  |  | 0.4719 | 0.46775 | 0.47231 | 0.46934 | 0.4715 | 0.47745 | 0.47316 | 0.47241 | 0.46868 | 0.45435 | met on the schematic |
-| Least opening guard, P1 edge to window, each mismatch sample | guard_open_mismatch | at least 0.5 | ns |  |  | 2.0744 | 2.1152 | 2.0967 | 2.0657 | 2.0892 | 2.1139 | 2.0984 | 2.0842 | 2.0448 | 2.0825 | met on the schematic |
-| Least closing guard, window to P1 edge, each mismatch sample | guard_close_mismatch | at least 0.5 | ns |  |  | 2.8693 | 2.7826 | 2.783 | 2.8416 | 2.8431 | 2.9032 | 2.7902 | 2.816 | 2.9853 | 2.8039 | met on the schematic |
-| Least window width, each mismatch sample | window_mismatch | at least 12 | ns |  |  | 13.891 | 13.729 | 14.007 | 13.983 | 13.934 | 13.904 | 13.874 | 14.006 | 13.876 | 13.994 | met on the schematic |
-| Least source-gate drive of S1, each mismatch sample | drive_s1_mismatch | at least 0.9 | V |  |  | 1.2438 | 1.2422 | 1.2504 | 1.2506 | 1.2454 | 1.2434 | 1.2605 | 1.241 | 1.2538 | 1.2537 | met on the schematic |
-| Least source-gate drive of S2, each mismatch sample | drive_s2_mismatch | at least 0.9 | V |  |  | 1.1547 | 1.1543 | 1.1574 | 1.1546 | 1.1641 | 1.1427 | 1.1564 | 1.1533 | 1.162 | 1.1531 | met on the schematic |
-| Least source-gate drive of S3, each mismatch sample | drive_s3_mismatch | at least 0.9 | V |  |  | 1.2923 | 1.2971 | 1.2963 | 1.297 | 1.2998 | 1.2927 | 1.3012 | 1.2912 | 1.3052 | 1.2985 | met on the schematic |
-| Steady output minus supply at the 2 uA load, each mismatch sample | vout_over_vdd_record | no limit | V |  |  | 1.9944 | 1.9945 | 1.9943 | 1.9944 | 1.9944 | 1.9944 | 1.9944 | 1.9942 | 1.9944 | 1.9944 | measured on the schematic (stretch) |
-| Charge lost to the substrate pnp, each mismatch sample | substrate_record | no limit | % |  |  | 2.8714 | 2.8919 | 2.8741 | 2.888 | 2.8796 | 2.8606 | 2.8688 | 2.8794 | 2.8816 | 3.085 | measured on the schematic (stretch) |
-| VBST, settled, each mismatch sample | vbst_record | no limit | V |  |  | 1.7903 | 1.7951 | 1.7972 | 1.7983 | 1.8 | 1.7886 | 1.8013 | 1.7854 | 1.8057 | 1.7986 | measured on the schematic (stretch) |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.48597 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic |
+| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.9563 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic |
+| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.15949 |  |  |  |  |  |  |  |  |  |  | met on the schematic |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.48597 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic (stretch) |
+| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.20249 |  |  |  |  |  |  |  |  |  |  | met on the schematic (stretch) |
+| Enable to power-good at VDD 1.08 V, each mismatch sample | rise_time_mismatch | at most 1 | us |  |  | 0.48241 | 0.48908 | 0.49182 | 0.48188 | 0.49046 | 0.48586 | 0.48467 | 0.48737 | 0.49173 | 0.47636 | met on the schematic |
+| Least opening guard, P1 edge to window, each mismatch sample | guard_open_mismatch | at least 0.5 | ns |  |  | 2.0112 | 2.1242 | 2.0764 | 2.0806 | 2.1102 | 2.0891 | 2.0775 | 2.0817 | 2.1136 | 2.0862 | met on the schematic |
+| Least closing guard, window to P1 edge, each mismatch sample | guard_close_mismatch | at least 0.5 | ns |  |  | 2.7343 | 3.0047 | 2.9102 | 2.9723 | 2.7904 | 2.8996 | 2.7721 | 2.8117 | 2.7668 | 2.9287 | met on the schematic |
+| Least window width, each mismatch sample | window_mismatch | at least 12 | ns |  |  | 13.9 | 13.847 | 13.915 | 13.831 | 13.971 | 13.963 | 13.932 | 13.94 | 13.952 | 13.89 | met on the schematic |
+| Least source-gate drive of S1, each mismatch sample | drive_s1_mismatch | at least 0.9 | V |  |  | 1.2349 | 1.2197 | 1.2489 | 1.2379 | 1.2296 | 1.2364 | 1.245 | 1.2226 | 1.2267 | 1.2252 | met on the schematic |
+| Least source-gate drive of S2, each mismatch sample | drive_s2_mismatch | at least 0.9 | V |  |  | 1.1182 | 1.1053 | 1.1244 | 1.1108 | 1.1179 | 1.11 | 1.1124 | 1.1105 | 1.11 | 1.0958 | met on the schematic |
+| Least source-gate drive of S3, each mismatch sample | drive_s3_mismatch | at least 0.9 | V |  |  | 1.2949 | 1.2897 | 1.304 | 1.2924 | 1.2954 | 1.2933 | 1.2981 | 1.2819 | 1.2906 | 1.28 | met on the schematic |
+| Steady output minus supply at the 2 uA load, each mismatch sample | vout_over_vdd_record | no limit | V |  |  | 1.9564 | 1.9565 | 1.9564 | 1.9563 | 1.9564 | 1.9564 | 1.9565 | 1.9562 | 1.9564 | 1.9562 | measured on the schematic (stretch) |
+| Charge lost to the substrate pnp, each mismatch sample | substrate_record | no limit | % |  |  | 1.6506 | 1.6926 | 1.6773 | 1.6799 | 1.7035 | 1.6863 | 1.6687 | 1.6745 | 1.6853 | 1.6756 | measured on the schematic (stretch) |
+| VBST, settled, each mismatch sample | vbst_record | no limit | V |  |  | 1.787 | 1.7783 | 1.8018 | 1.7841 | 1.7881 | 1.7862 | 1.7918 | 1.7685 | 1.7798 | 1.7659 | measured on the schematic (stretch) |

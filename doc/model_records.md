@@ -22,11 +22,11 @@ tt:
 
 ```
 signoff sim signoff/calboost.toml model --corner tt -j 2 --out build/model/tt
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.89740701 -Pcalboost_model_records.R_EQ=10961.2458 -Pcalboost_model_records.C_EQ=5.66269953e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073442.69 -Pcalboost_model_records.R_DISCHARGE=12344.7211 -Pcalboost_model_records.T_START=-1.06621022e-08 -Pcalboost_model_records.PG_RISE=2.504968 -Pcalboost_model_records.PG_FALL=2.443647 -Pcalboost_model_records.T_PG=8.77975e-08 -o build/model_records/tt/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85135939 -Pcalboost_model_records.R_EQ=10347.5823 -Pcalboost_model_records.C_EQ=5.60884792e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073442.69 -Pcalboost_model_records.R_DISCHARGE=12215.5882 -Pcalboost_model_records.T_START=-1.28658941e-08 -Pcalboost_model_records.PG_RISE=2.504968 -Pcalboost_model_records.PG_FALL=2.443647 -Pcalboost_model_records.T_PG=8.91711e-08 -o build/model_records/tt/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/tt/supply.vvp +out=build/model_records/tt
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.89740701 -Pcalboost_model_records.R_EQ=10961.2458 -Pcalboost_model_records.C_EQ=5.66269953e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073442.69 -Pcalboost_model_records.R_DISCHARGE=12344.7211 -Pcalboost_model_records.T_START=-1.06621022e-08 -Pcalboost_model_records.PG_RISE=2.504968 -Pcalboost_model_records.PG_FALL=2.443647 -Pcalboost_model_records.T_PG=8.77975e-08 -o build/model_records/tt/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85135939 -Pcalboost_model_records.R_EQ=10347.5823 -Pcalboost_model_records.C_EQ=5.60884792e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073442.69 -Pcalboost_model_records.R_DISCHARGE=12215.5882 -Pcalboost_model_records.T_START=-1.28658941e-08 -Pcalboost_model_records.PG_RISE=2.504968 -Pcalboost_model_records.PG_FALL=2.443647 -Pcalboost_model_records.T_PG=8.91711e-08 -o build/model_records/tt/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/tt/load_step.vvp +out=build/model_records/tt
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.89740701 -Pcalboost_model_records.R_EQ=10961.2458 -Pcalboost_model_records.C_EQ=5.66269953e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073442.69 -Pcalboost_model_records.R_DISCHARGE=12344.7211 -Pcalboost_model_records.T_START=-1.06621022e-08 -Pcalboost_model_records.PG_RISE=2.504968 -Pcalboost_model_records.PG_FALL=2.443647 -Pcalboost_model_records.T_PG=8.77975e-08 -o build/model_records/tt/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85135939 -Pcalboost_model_records.R_EQ=10347.5823 -Pcalboost_model_records.C_EQ=5.60884792e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073442.69 -Pcalboost_model_records.R_DISCHARGE=12215.5882 -Pcalboost_model_records.T_START=-1.28658941e-08 -Pcalboost_model_records.PG_RISE=2.504968 -Pcalboost_model_records.PG_FALL=2.443647 -Pcalboost_model_records.T_PG=8.91711e-08 -o build/model_records/tt/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/tt/duty_cycle.vvp +out=build/model_records/tt
 ```
 
@@ -34,11 +34,11 @@ ss_cold:
 
 ```
 signoff sim signoff/calboost.toml model --corner ss_cold -j 2 --out build/model/ss_cold
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.887886 -Pcalboost_model_records.R_EQ=12432.6321 -Pcalboost_model_records.C_EQ=4.93462087e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014278.42 -Pcalboost_model_records.R_DISCHARGE=18956.5093 -Pcalboost_model_records.T_START=1.21480611e-08 -Pcalboost_model_records.PG_RISE=2.506363 -Pcalboost_model_records.PG_FALL=2.466183 -Pcalboost_model_records.T_PG=1.57314e-07 -o build/model_records/ss_cold/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8528021 -Pcalboost_model_records.R_EQ=12330.3406 -Pcalboost_model_records.C_EQ=5.2230072e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014278.42 -Pcalboost_model_records.R_DISCHARGE=18622.1155 -Pcalboost_model_records.T_START=1.19315786e-08 -Pcalboost_model_records.PG_RISE=2.506363 -Pcalboost_model_records.PG_FALL=2.466183 -Pcalboost_model_records.T_PG=1.63427e-07 -o build/model_records/ss_cold/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ss_cold/supply.vvp +out=build/model_records/ss_cold
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.887886 -Pcalboost_model_records.R_EQ=12432.6321 -Pcalboost_model_records.C_EQ=4.93462087e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014278.42 -Pcalboost_model_records.R_DISCHARGE=18956.5093 -Pcalboost_model_records.T_START=1.21480611e-08 -Pcalboost_model_records.PG_RISE=2.506363 -Pcalboost_model_records.PG_FALL=2.466183 -Pcalboost_model_records.T_PG=1.57314e-07 -o build/model_records/ss_cold/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8528021 -Pcalboost_model_records.R_EQ=12330.3406 -Pcalboost_model_records.C_EQ=5.2230072e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014278.42 -Pcalboost_model_records.R_DISCHARGE=18622.1155 -Pcalboost_model_records.T_START=1.19315786e-08 -Pcalboost_model_records.PG_RISE=2.506363 -Pcalboost_model_records.PG_FALL=2.466183 -Pcalboost_model_records.T_PG=1.63427e-07 -o build/model_records/ss_cold/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ss_cold/load_step.vvp +out=build/model_records/ss_cold
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.887886 -Pcalboost_model_records.R_EQ=12432.6321 -Pcalboost_model_records.C_EQ=4.93462087e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014278.42 -Pcalboost_model_records.R_DISCHARGE=18956.5093 -Pcalboost_model_records.T_START=1.21480611e-08 -Pcalboost_model_records.PG_RISE=2.506363 -Pcalboost_model_records.PG_FALL=2.466183 -Pcalboost_model_records.T_PG=1.57314e-07 -o build/model_records/ss_cold/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8528021 -Pcalboost_model_records.R_EQ=12330.3406 -Pcalboost_model_records.C_EQ=5.2230072e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014278.42 -Pcalboost_model_records.R_DISCHARGE=18622.1155 -Pcalboost_model_records.T_START=1.19315786e-08 -Pcalboost_model_records.PG_RISE=2.506363 -Pcalboost_model_records.PG_FALL=2.466183 -Pcalboost_model_records.T_PG=1.63427e-07 -o build/model_records/ss_cold/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ss_cold/duty_cycle.vvp +out=build/model_records/ss_cold
 ```
 
@@ -46,11 +46,11 @@ ff_hot:
 
 ```
 signoff sim signoff/calboost.toml model --corner ff_hot -j 2 --out build/model/ff_hot
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.91110757 -Pcalboost_model_records.R_EQ=10595.8755 -Pcalboost_model_records.C_EQ=6.54182895e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236755.14 -Pcalboost_model_records.R_DISCHARGE=10696.8448 -Pcalboost_model_records.T_START=-2.28587283e-08 -Pcalboost_model_records.PG_RISE=2.503952 -Pcalboost_model_records.PG_FALL=2.405298 -Pcalboost_model_records.T_PG=5.5433e-08 -o build/model_records/ff_hot/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84735767 -Pcalboost_model_records.R_EQ=9564.14649 -Pcalboost_model_records.C_EQ=6.22864379e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236755.14 -Pcalboost_model_records.R_DISCHARGE=10502.6223 -Pcalboost_model_records.T_START=-2.38264955e-08 -Pcalboost_model_records.PG_RISE=2.503952 -Pcalboost_model_records.PG_FALL=2.405298 -Pcalboost_model_records.T_PG=5.5148e-08 -o build/model_records/ff_hot/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ff_hot/supply.vvp +out=build/model_records/ff_hot
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.91110757 -Pcalboost_model_records.R_EQ=10595.8755 -Pcalboost_model_records.C_EQ=6.54182895e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236755.14 -Pcalboost_model_records.R_DISCHARGE=10696.8448 -Pcalboost_model_records.T_START=-2.28587283e-08 -Pcalboost_model_records.PG_RISE=2.503952 -Pcalboost_model_records.PG_FALL=2.405298 -Pcalboost_model_records.T_PG=5.5433e-08 -o build/model_records/ff_hot/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84735767 -Pcalboost_model_records.R_EQ=9564.14649 -Pcalboost_model_records.C_EQ=6.22864379e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236755.14 -Pcalboost_model_records.R_DISCHARGE=10502.6223 -Pcalboost_model_records.T_START=-2.38264955e-08 -Pcalboost_model_records.PG_RISE=2.503952 -Pcalboost_model_records.PG_FALL=2.405298 -Pcalboost_model_records.T_PG=5.5148e-08 -o build/model_records/ff_hot/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ff_hot/load_step.vvp +out=build/model_records/ff_hot
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.91110757 -Pcalboost_model_records.R_EQ=10595.8755 -Pcalboost_model_records.C_EQ=6.54182895e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236755.14 -Pcalboost_model_records.R_DISCHARGE=10696.8448 -Pcalboost_model_records.T_START=-2.28587283e-08 -Pcalboost_model_records.PG_RISE=2.503952 -Pcalboost_model_records.PG_FALL=2.405298 -Pcalboost_model_records.T_PG=5.5433e-08 -o build/model_records/ff_hot/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84735767 -Pcalboost_model_records.R_EQ=9564.14649 -Pcalboost_model_records.C_EQ=6.22864379e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236755.14 -Pcalboost_model_records.R_DISCHARGE=10502.6223 -Pcalboost_model_records.T_START=-2.38264955e-08 -Pcalboost_model_records.PG_RISE=2.503952 -Pcalboost_model_records.PG_FALL=2.405298 -Pcalboost_model_records.T_PG=5.5148e-08 -o build/model_records/ff_hot/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ff_hot/duty_cycle.vvp +out=build/model_records/ff_hot
 ```
 
@@ -60,19 +60,19 @@ Each VDD wakes for 3 us at the corner's fitted parameters and a 2 uA load, enabl
 
 | VDD (V) | tt rise (us) | tt VOUT (V) | tt VOUT - VDD (V) | ss_cold rise (us) | ss_cold VOUT (V) | ss_cold VOUT - VDD (V) | ff_hot rise (us) | ff_hot VOUT (V) | ff_hot VOUT - VDD (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1.08 | 0.3613 | 3.091 | 2.011 | 0.4798 | 3.081 | 2.001 | 0.3199 | 3.096 | 2.016 |
-| 1.10 | 0.3483 | 3.149 | 2.049 | 0.4658 | 3.139 | 2.039 | 0.3069 | 3.154 | 2.054 |
-| 1.12 | 0.3363 | 3.206 | 2.086 | 0.4528 | 3.196 | 2.076 | 0.2949 | 3.212 | 2.092 |
-| 1.14 | 0.3263 | 3.264 | 2.124 | 0.4408 | 3.254 | 2.114 | 0.2849 | 3.269 | 2.129 |
-| 1.16 | 0.3163 | 3.322 | 2.162 | 0.4308 | 3.311 | 2.151 | 0.2749 | 3.327 | 2.167 |
-| 1.18 | 0.3083 | 3.379 | 2.199 | 0.4208 | 3.369 | 2.189 | 0.2659 | 3.385 | 2.205 |
-| 1.20 | 0.3003 | 3.437 | 2.237 | 0.4128 | 3.426 | 2.226 | 0.2579 | 3.443 | 2.243 |
-| 1.22 | 0.2923 | 3.494 | 2.274 | 0.4038 | 3.484 | 2.264 | 0.2509 | 3.5 | 2.28 |
-| 1.24 | 0.2853 | 3.552 | 2.312 | 0.3968 | 3.542 | 2.301 | 0.2439 | 3.558 | 2.318 |
-| 1.26 | 0.2793 | 3.61 | 2.35 | 0.3898 | 3.599 | 2.339 | 0.2369 | 3.616 | 2.356 |
-| 1.28 | 0.2733 | 3.667 | 2.387 | 0.3828 | 3.657 | 2.377 | 0.2309 | 3.674 | 2.394 |
-| 1.30 | 0.2673 | 3.725 | 2.425 | 0.3768 | 3.714 | 2.414 | 0.2259 | 3.731 | 2.431 |
-| 1.32 | 0.2623 | 3.783 | 2.463 | 0.3708 | 3.772 | 2.452 | 0.2199 | 3.789 | 2.469 |
+| 1.08 | 0.3547 | 3.044 | 1.964 | 0.4999 | 3.044 | 1.964 | 0.3006 | 3.033 | 1.953 |
+| 1.10 | 0.3417 | 3.1 | 2 | 0.4839 | 3.101 | 2.001 | 0.2876 | 3.089 | 1.989 |
+| 1.12 | 0.3297 | 3.157 | 2.037 | 0.4709 | 3.158 | 2.038 | 0.2756 | 3.146 | 2.026 |
+| 1.14 | 0.3187 | 3.214 | 2.074 | 0.4579 | 3.214 | 2.074 | 0.2656 | 3.202 | 2.062 |
+| 1.16 | 0.3097 | 3.271 | 2.111 | 0.4469 | 3.271 | 2.111 | 0.2566 | 3.259 | 2.099 |
+| 1.18 | 0.3007 | 3.327 | 2.147 | 0.4369 | 3.328 | 2.148 | 0.2476 | 3.315 | 2.135 |
+| 1.20 | 0.2927 | 3.384 | 2.184 | 0.4279 | 3.385 | 2.185 | 0.2406 | 3.372 | 2.172 |
+| 1.22 | 0.2857 | 3.441 | 2.221 | 0.4189 | 3.442 | 2.222 | 0.2326 | 3.428 | 2.208 |
+| 1.24 | 0.2787 | 3.498 | 2.258 | 0.4109 | 3.498 | 2.259 | 0.2266 | 3.485 | 2.245 |
+| 1.26 | 0.2727 | 3.554 | 2.294 | 0.4039 | 3.555 | 2.295 | 0.2206 | 3.541 | 2.281 |
+| 1.28 | 0.2667 | 3.611 | 2.331 | 0.3969 | 3.612 | 2.332 | 0.2146 | 3.598 | 2.318 |
+| 1.30 | 0.2607 | 3.668 | 2.368 | 0.3899 | 3.669 | 2.369 | 0.2096 | 3.654 | 2.354 |
+| 1.32 | 0.2557 | 3.725 | 2.405 | 0.3839 | 3.726 | 2.406 | 0.2046 | 3.711 | 2.391 |
 
 ## Load step
 
@@ -80,9 +80,9 @@ Enable at 110 ns with no load, 20 uA from 30 to 70 us, none again to 110 us, at 
 
 | Corner | VDD (V) | Rise (us) | VOUT at 0 (V) | VOUT at 20 uA (V) | Least VOUT at 20 uA (V) | VOUT at 0 after (V) | PG after it first rose |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 | 0.2973 | 3.459 | 3.241 | 3.241 | 3.459 | stayed high |
-| ss_cold | 1.08 | 0.4738 | 3.106 | 2.858 | 2.858 | 3.106 | stayed high |
-| ff_hot | 1.32 | 0.2189 | 3.81 | 3.6 | 3.6 | 3.81 | stayed high |
+| tt | 1.2 | 0.2907 | 3.405 | 3.199 | 3.199 | 3.405 | stayed high |
+| ss_cold | 1.08 | 0.4929 | 3.068 | 2.823 | 2.823 | 3.068 | stayed high |
+| ff_hot | 1.32 | 0.2026 | 3.73 | 3.54 | 3.54 | 3.73 | stayed high |
 
 ## Duty-cycled rail
 
@@ -90,6 +90,6 @@ Enabled for 3 us and disabled for 2 us, 200 cycles over 1 ms, at the corner's VD
 
 | Corner | VDD (V) | Cycles | Worst rise (us) | Longest PG fall (ns) | Greatest VOUT at the next enable (V) | Cycles missed |
 |---|---|---|---|---|---|---|
-| tt | 1.2 | 200 | 0.3003 | 0 | 2.76e-06 | 0 |
-| ss_cold | 1.08 | 200 | 0.4798 | 0 | 0.0001 | 0 |
-| ff_hot | 1.32 | 200 | 0.2199 | 0 | 1.27e-06 | 0 |
+| tt | 1.2 | 200 | 0.2927 | 0 | 2.26e-06 | 0 |
+| ss_cold | 1.08 | 200 | 0.4999 | 0 | 0.000106 | 0 |
+| ff_hot | 1.32 | 200 | 0.2046 | 0 | 7.11e-07 | 0 |
