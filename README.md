@@ -60,7 +60,7 @@ Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt a
 
 The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C, with the extracted core (`make doc-plots`). doc/datasheet.md has the curves at every corner, the model's curves, the pins and the self-test protocol for a designer who places calboost.
 
-Outside CI, `make crossings` ran each block's shortest bench at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and every row held (rise time 0.34 to 0.44 us, output over supply at least 1.986 V, no cycle errors, threshold 2.503 to 2.506 V without mismatch). Its stress run at ss, -40 C, 1.32 V with the high MIM corner gave 2.581 V. `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.476 to 0.492 us, window at least 13.8 ns, guards at least 2.0 ns, and switch drives at least 1.22, 1.10 and 1.28 V. doc/crossings.md and doc/mismatch.md hold every figure with its command.
+Outside CI, `make crossings` ran each block's shortest bench at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and every row held (rise time 0.33 to 0.44 us, output over supply at least 1.932 V, no cycle errors, threshold 2.503 to 2.506 V without mismatch). Its stress run at ss, -40 C, 1.32 V with the high MIM corner gave 2.603 V. `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.476 to 0.492 us, window at least 13.8 ns, guards at least 2.0 ns, and switch drives at least 1.22, 1.10 and 1.28 V. doc/crossings.md and doc/mismatch.md hold every figure with its command.
 
 ### Pump core layout
 

@@ -20,22 +20,22 @@ Rows: 8 met, 12 recorded with no limit.
 
 | Row | Name | Limit | Unit | ss_hot vdd=1.08 | ss_hot temp=27 vdd=1.2 | ss_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.43672 |  |  | met on the schematic |
-| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.9864 |  |  | met on the schematic |
-| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.14736 |  | met on the schematic |
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.43672 |  |  | met on the schematic (stretch) |
-| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.21446 |  | met on the schematic (stretch) |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.43867 |  |  | met on the schematic |
+| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.936 |  |  | met on the schematic |
+| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.15949 |  | met on the schematic |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.43867 |  |  | met on the schematic (stretch) |
+| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.20249 |  | met on the schematic (stretch) |
 | Whole circuit through enable, power-good, disable, discharge and a second enable | function_typical | at most 0 | errors |  |  | 0 | met on the schematic |
 | Whole circuit through enable, power-good, disable, discharge and a second enable | function | at most 0 | errors |  |  | 0 | met on the schematic |
 | Power-good rising threshold, no mismatch | pgood_threshold_nominal | at least 2.4, at most 2.6 | V |  |  | 2.5045 | met on the schematic |
-| Charge lost to the substrate pnp, enable to power-good | substrate_record | no limit | % | 9.198 |  |  | measured on the schematic (stretch) |
-| VBST, settled | vbst_record | no limit | V | 1.8588 |  |  | measured on the schematic (stretch) |
-| Least opening guard, P1 edge to window | guard_open_record | no limit | ns | 2.5679 |  |  | measured on the schematic (stretch) |
-| Least closing guard, window to P1 edge | guard_close_record | no limit | ns | 3.1387 |  |  | measured on the schematic (stretch) |
-| Least window width | window_record | no limit | ns | 13.216 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S1 | drive_s1_record | no limit | V | 1.2466 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S2 | drive_s2_record | no limit | V | 1.1501 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S3 | drive_s3_record | no limit | V | 1.3115 |  |  | measured on the schematic (stretch) |
+| Charge lost to the substrate pnp, enable to power-good | substrate_record | no limit | % | 3.3508 |  |  | measured on the schematic (stretch) |
+| VBST, settled | vbst_record | no limit | V | 1.8589 |  |  | measured on the schematic (stretch) |
+| Least opening guard, P1 edge to window | guard_open_record | no limit | ns | 2.5666 |  |  | measured on the schematic (stretch) |
+| Least closing guard, window to P1 edge | guard_close_record | no limit | ns | 3.1333 |  |  | measured on the schematic (stretch) |
+| Least window width | window_record | no limit | ns | 13.23 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S1 | drive_s1_record | no limit | V | 1.249 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S2 | drive_s2_record | no limit | V | 1.1247 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S3 | drive_s3_record | no limit | V | 1.3159 |  |  | measured on the schematic (stretch) |
 | Power-good falling threshold | falling_record | no limit | V |  |  | 2.4531 | measured on the schematic (stretch) |
 | Power-good hysteresis | hysteresis_record | no limit | mV |  |  | 51.368 | measured on the schematic (stretch) |
 | Power-good delay on a 100 mV step over the threshold | delay_record | no limit | ns |  |  | 27.937 | measured on the schematic (stretch) |
@@ -51,22 +51,22 @@ Rows: 8 met, 12 recorded with no limit.
 
 | Row | Name | Limit | Unit | ff_hot_low vdd=1.08 | ff_hot_low temp=27 vdd=1.2 | ff_hot_low | Status |
 |---|---|---|---|---|---|---|---|
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.34382 |  |  | met on the schematic |
-| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 2.0063 |  |  | met on the schematic |
-| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.17023 |  | met on the schematic |
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.34382 |  |  | met on the schematic (stretch) |
-| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.21926 |  | met on the schematic (stretch) |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.32588 |  |  | met on the schematic |
+| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.9586 |  |  | met on the schematic |
+| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.18408 |  | met on the schematic |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.32588 |  |  | met on the schematic (stretch) |
+| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.20447 |  | met on the schematic (stretch) |
 | Whole circuit through enable, power-good, disable, discharge and a second enable | function_typical | at most 0 | errors |  |  | 0 | met on the schematic |
 | Whole circuit through enable, power-good, disable, discharge and a second enable | function | at most 0 | errors |  |  | 0 | met on the schematic |
 | Power-good rising threshold, no mismatch | pgood_threshold_nominal | at least 2.4, at most 2.6 | V |  |  | 2.5034 | met on the schematic |
-| Charge lost to the substrate pnp, enable to power-good | substrate_record | no limit | % | 11.167 |  |  | measured on the schematic (stretch) |
-| VBST, settled | vbst_record | no limit | V | 1.9078 |  |  | measured on the schematic (stretch) |
-| Least opening guard, P1 edge to window | guard_open_record | no limit | ns | 1.8353 |  |  | measured on the schematic (stretch) |
-| Least closing guard, window to P1 edge | guard_close_record | no limit | ns | 2.1003 |  |  | measured on the schematic (stretch) |
-| Least window width | window_record | no limit | ns | 15.325 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S1 | drive_s1_record | no limit | V | 1.2643 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S2 | drive_s2_record | no limit | V | 1.1628 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S3 | drive_s3_record | no limit | V | 1.3821 |  |  | measured on the schematic (stretch) |
+| Charge lost to the substrate pnp, enable to power-good | substrate_record | no limit | % | 3.5071 |  |  | measured on the schematic (stretch) |
+| VBST, settled | vbst_record | no limit | V | 1.9079 |  |  | measured on the schematic (stretch) |
+| Least opening guard, P1 edge to window | guard_open_record | no limit | ns | 1.8323 |  |  | measured on the schematic (stretch) |
+| Least closing guard, window to P1 edge | guard_close_record | no limit | ns | 2.0968 |  |  | measured on the schematic (stretch) |
+| Least window width | window_record | no limit | ns | 15.336 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S1 | drive_s1_record | no limit | V | 1.2601 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S2 | drive_s2_record | no limit | V | 1.1349 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S3 | drive_s3_record | no limit | V | 1.3866 |  |  | measured on the schematic (stretch) |
 | Power-good falling threshold | falling_record | no limit | V |  |  | 2.4313 | measured on the schematic (stretch) |
 | Power-good hysteresis | hysteresis_record | no limit | mV |  |  | 72.065 | measured on the schematic (stretch) |
 | Power-good delay on a 100 mV step over the threshold | delay_record | no limit | ns |  |  | 18.568 | measured on the schematic (stretch) |
@@ -82,22 +82,22 @@ Rows: 8 met, 12 recorded with no limit.
 
 | Row | Name | Limit | Unit | ss_passive vdd=1.08 | ss_passive temp=27 vdd=1.2 | ss_passive | Status |
 |---|---|---|---|---|---|---|---|
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.37227 |  |  | met on the schematic |
-| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 2.0122 |  |  | met on the schematic |
-| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.16215 |  | met on the schematic |
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.37227 |  |  | met on the schematic (stretch) |
-| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.21199 |  | met on the schematic (stretch) |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.38954 |  |  | met on the schematic |
+| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.9807 |  |  | met on the schematic |
+| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.17421 |  | met on the schematic |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.38954 |  |  | met on the schematic (stretch) |
+| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.20269 |  | met on the schematic (stretch) |
 | Whole circuit through enable, power-good, disable, discharge and a second enable | function_typical | at most 0 | errors |  |  | 0 | met on the schematic |
 | Whole circuit through enable, power-good, disable, discharge and a second enable | function | at most 0 | errors |  |  | 0 | met on the schematic |
 | Power-good rising threshold, no mismatch | pgood_threshold_nominal | at least 2.4, at most 2.6 | V |  |  | 2.5041 | met on the schematic |
-| Charge lost to the substrate pnp, enable to power-good | substrate_record | no limit | % | 3.0722 |  |  | measured on the schematic (stretch) |
-| VBST, settled | vbst_record | no limit | V | 1.8573 |  |  | measured on the schematic (stretch) |
-| Least opening guard, P1 edge to window | guard_open_record | no limit | ns | 2.1042 |  |  | measured on the schematic (stretch) |
-| Least closing guard, window to P1 edge | guard_close_record | no limit | ns | 2.9348 |  |  | measured on the schematic (stretch) |
-| Least window width | window_record | no limit | ns | 13.822 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S1 | drive_s1_record | no limit | V | 1.3319 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S2 | drive_s2_record | no limit | V | 1.2386 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S3 | drive_s3_record | no limit | V | 1.401 |  |  | measured on the schematic (stretch) |
+| Charge lost to the substrate pnp, enable to power-good | substrate_record | no limit | % | 1.8062 |  |  | measured on the schematic (stretch) |
+| VBST, settled | vbst_record | no limit | V | 1.8576 |  |  | measured on the schematic (stretch) |
+| Least opening guard, P1 edge to window | guard_open_record | no limit | ns | 2.1022 |  |  | measured on the schematic (stretch) |
+| Least closing guard, window to P1 edge | guard_close_record | no limit | ns | 2.9305 |  |  | measured on the schematic (stretch) |
+| Least window width | window_record | no limit | ns | 13.834 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S1 | drive_s1_record | no limit | V | 1.3197 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S2 | drive_s2_record | no limit | V | 1.2039 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S3 | drive_s3_record | no limit | V | 1.4048 |  |  | measured on the schematic (stretch) |
 | Power-good falling threshold | falling_record | no limit | V |  |  | 2.4656 | measured on the schematic (stretch) |
 | Power-good hysteresis | hysteresis_record | no limit | mV |  |  | 38.59 | measured on the schematic (stretch) |
 | Power-good delay on a 100 mV step over the threshold | delay_record | no limit | ns |  |  | 19.497 | measured on the schematic (stretch) |
@@ -113,22 +113,22 @@ Rows: 8 met, 12 recorded with no limit.
 
 | Row | Name | Limit | Unit | ff_passive vdd=1.08 | ff_passive temp=27 vdd=1.2 | ff_passive | Status |
 |---|---|---|---|---|---|---|---|
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.42416 |  |  | met on the schematic |
-| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.9903 |  |  | met on the schematic |
-| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.15479 |  | met on the schematic |
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.42416 |  |  | met on the schematic (stretch) |
-| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.21556 |  | met on the schematic (stretch) |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.41477 |  |  | met on the schematic |
+| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.932 |  |  | met on the schematic |
+| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.16856 |  | met on the schematic |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.41477 |  |  | met on the schematic (stretch) |
+| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.2018 |  | met on the schematic (stretch) |
 | Whole circuit through enable, power-good, disable, discharge and a second enable | function_typical | at most 0 | errors |  |  | 0 | met on the schematic |
 | Whole circuit through enable, power-good, disable, discharge and a second enable | function | at most 0 | errors |  |  | 0 | met on the schematic |
 | Power-good rising threshold, no mismatch | pgood_threshold_nominal | at least 2.4, at most 2.6 | V |  |  | 2.5056 | met on the schematic |
-| Charge lost to the substrate pnp, enable to power-good | substrate_record | no limit | % | 10.596 |  |  | measured on the schematic (stretch) |
-| VBST, settled | vbst_record | no limit | V | 1.8783 |  |  | measured on the schematic (stretch) |
-| Least opening guard, P1 edge to window | guard_open_record | no limit | ns | 1.7622 |  |  | measured on the schematic (stretch) |
-| Least closing guard, window to P1 edge | guard_close_record | no limit | ns | 2.0802 |  |  | measured on the schematic (stretch) |
-| Least window width | window_record | no limit | ns | 15.454 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S1 | drive_s1_record | no limit | V | 1.2065 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S2 | drive_s2_record | no limit | V | 1.104 |  |  | measured on the schematic (stretch) |
-| Least source-gate drive of S3 | drive_s3_record | no limit | V | 1.2929 |  |  | measured on the schematic (stretch) |
+| Charge lost to the substrate pnp, enable to power-good | substrate_record | no limit | % | 3.1492 |  |  | measured on the schematic (stretch) |
+| VBST, settled | vbst_record | no limit | V | 1.8786 |  |  | measured on the schematic (stretch) |
+| Least opening guard, P1 edge to window | guard_open_record | no limit | ns | 1.7574 |  |  | measured on the schematic (stretch) |
+| Least closing guard, window to P1 edge | guard_close_record | no limit | ns | 2.0759 |  |  | measured on the schematic (stretch) |
+| Least window width | window_record | no limit | ns | 15.464 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S1 | drive_s1_record | no limit | V | 1.2141 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S2 | drive_s2_record | no limit | V | 1.0804 |  |  | measured on the schematic (stretch) |
+| Least source-gate drive of S3 | drive_s3_record | no limit | V | 1.298 |  |  | measured on the schematic (stretch) |
 | Power-good falling threshold | falling_record | no limit | V |  |  | 2.4169 | measured on the schematic (stretch) |
 | Power-good hysteresis | hysteresis_record | no limit | mV |  |  | 88.688 | measured on the schematic (stretch) |
 | Power-good delay on a 100 mV step over the threshold | delay_record | no limit | ns |  |  | 21.924 | measured on the schematic (stretch) |
@@ -144,4 +144,4 @@ Rows: 1 met.
 
 | Row | Name | Limit | Unit | ss_passive vdd=1.32 | Status |
 |---|---|---|---|---|---|
-| Largest gate-source, gate-drain or gate-bulk voltage at VDD 1.32 V, wake-up, steady state and discharge, extracted pump core | oxide_stress | at most 3 | V | 2.5812 | met on the schematic |
+| Largest gate-source, gate-drain or gate-bulk voltage at VDD 1.32 V, wake-up, steady state and discharge, extracted pump core | oxide_stress | at most 3 | V | 2.6025 | met on the schematic |
