@@ -99,7 +99,7 @@ CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both co
 |---|---|---|
 | `tests/faults/merged_switch_wells.patch` | S2 and S3 drawn in one n-well, which shorts their well nets W2 and W3 | LVS of the rebuilt core (calboost_pump_core.toml) |
 | `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold |
-| `tests/faults/doubler_flying_cap_mistyped.patch` | one of the doubler's flying capacitors typed 3.16 um wide for 31.6 um, which moves the model's R_EQ | row function at ss_cold, where VOUT stops near 2.4 V and the cycle bench finds no PG within 1 us of either enable. The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
+| `tests/faults/doubler_flying_cap_mistyped.patch` | one of the doubler's flying capacitors typed 3.16 um wide for 31.6 um, which moves the model's R_EQ | row function at ss_cold, where the cycle bench finds no PG within 1 us of either enable. The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
 | `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
 
 ## Repository
