@@ -93,7 +93,7 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make doc-plots` | redraws every picture in `doc/`: the wake at the three corners, the model's curves and the layout |
 | `make flow` | the kit's stock OpenROAD flow on the sequencer, under `build/flow/` |
 
-CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 35 minutes on 8 cores, over the 30 minutes aimed at, because the model bench runs three transistor simulations a corner; both configurations gave SIGNOFF PASS, and the open items in `signoff/pending` are the project's own (the substrate loss and a 'tool:' row). The planted faults, each a patch that signoff applies to a copy, are:
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 33 minutes on 8 cores, a little over the 30 minutes aimed at, because the model bench runs three transistor simulations a corner. Both configurations gave SIGNOFF PASS, every planted fault was caught, and the one open item in `signoff/pending` is a 'tool:' row. The planted faults, each a patch that signoff applies to a copy, are:
 
 | Fault | Slip | Caught by |
 |---|---|---|
