@@ -24,7 +24,7 @@ BLOAD VOUT 0 I={iload}*min(1, max(v(vout), 0)/0.05)
 .tran 0.1n 3u uic
 .control
 save v(en) v(clk) v(pg) v(vout) v(vdd) i(vvdd) v(xdut.xpump.xboost.vbst) v(xdut.p1) v(xdut.xpump.fb13) v(xdut.xpump.fb2) @q.xdut.xpump.xq1.qpnpmpa[ic] @q.xdut.xpump.xq1d.qpnpmpa[ic] @q.xdut.xpump.xq2.qpnpmpa[ic] @q.xdut.xpump.xq2d.qpnpmpa[ic] @q.xdut.xpump.xq3.qpnpmpa[ic] @q.xdut.xpump.xq3d.qpnpmpa[ic]
-+ v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.xcore.g1) v(xdut.xpump.xcore.g2) v(xdut.xpump.xcore.g3) v(xdut.xpump.w1) v(xdut.xpump.w2) v(xdut.xpump.w3)
++ v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.xcore.g1) v(xdut.xpump.xcore.g2) v(xdut.xpump.xcore.g3)
 run
 let en = v(en)
 let clk = v(clk)

@@ -71,7 +71,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - Once the core is drawn, every bench simulates its extracted netlist, so a slip planted in the core's schematic (C1 and C2 halved, say) moves no figure and can't be the fault that moves the model.
      - Serious
      - The model-moving fault goes in a block that stays schematic and sets R_EQ or the gain, such as a doubler flying capacitor or the P1 driver's last stage.
-     - [[fault]] ``tests/faults/doubler_flying_cap_mistyped.patch`` in calboost.toml (one flying capacitor typed 3.16 um wide for 31.6 um). At ss_cold VBST stays near VDD and VOUT reaches only 2.40 V in 3 us, so the wake bench gives no rise time, and the cycle bench counts two enables without PG within 1 us, which fails the function row that the entry names. At tt the model bench's fitted R_EQ rises from 10.96 to 11.32 kOhm. Runs on patched copies: ``signoff sim signoff/calboost.toml wake --corner ss_cold --at vdd=1.08``, ``... cycle --corner ss_cold`` and ``... model --corner tt``.
+     - [[fault]] ``tests/faults/doubler_flying_cap_mistyped.patch`` in calboost.toml (flying capacitor FLYB typed 3.16 um wide for 31.6 um). The cycle bench at ss_cold counts two enables without PG within 1 us, which fails the function row that the entry names, and runs clean at ff_hot. With the same slip on FLYA and the wells still on OUT, VOUT reached only 2.40 V in 3 us at ss_cold and the fitted R_EQ at tt rose from 10.96 to 11.32 kOhm. The slip moved to FLYB because on the resistor core the FLYA slip stopped ngspice at ff_hot (failure note on the doubler fault). Runs on patched copies: ``signoff sim signoff/calboost.toml wake --corner ss_cold --at vdd=1.08``, ``... cycle --corner ss_cold`` and ``... model --corner tt``.
    * - R13
      - S1 and S2 started their windows well above OUT (0.83 and 0.79 V of drive at tt and 1.2 V against 1.40 V for S3), and a reset phase for S2 that went to 0 V would overstress its auxiliary device.
      - Serious

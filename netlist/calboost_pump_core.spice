@@ -22,7 +22,7 @@ XC2_8 N2 P2 cap_cmim w=25.82u l=25.82u
 * S1, VDD to node 1 in window 13, well tied to OUT through a resistor
 XM1 N1 G1 VDD W1 sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ about 400 Ohm at 1.3 V drive, a transfer settles well inside a 12 ns window
 XM1AUX G1 A13_AUX N1 W1 sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ pulls G1 down one VDD with node 1 in the 2 ns before the window
-XR1W W1 N1 W1 rppd w=0.5u l=4.5u b=0 $ about 2 kOhm: the well follows OUT between edges, but a forward-biased junction only charges it up
+XR1W W1 N1 W1 rppd w=0.5u l=4.5u b=0 $ about 2.3 kOhm: the well follows OUT between edges, but a forward-biased junction only charges it up
 XCB1 G1 FB13 cap_cmim w=8.37u l=8.37u $ 105 fF against about 62 fF of gate as it turns on, so k near 0.6
 
 * S2, node 1 to node 2 in window 2, well tied to OUT through a resistor
