@@ -39,9 +39,11 @@ SIM_CORES ?= 2
 CROSSING_CORNERS := ss_hot ff_hot_low ss_passive ff_passive
 CROSSINGS_OUT := build/crossings
 MISMATCH_OUT := build/mismatch
-CROSSINGS_SIM = signoff sim bench/crossings.toml wake detector cycle --corner $(corner) --samples 0 -j $(SIM_CORES) --out $(CROSSINGS_OUT)/$(corner)
+CROSSINGS_SIM = signoff sim bench/crossings.toml wake detector cycle regulate --corner $(corner) --samples 0 -j $(SIM_CORES) --out $(CROSSINGS_OUT)/$(corner)
 STRESS_SIM := signoff sim bench/crossings.toml stress --corner ss_passive -j $(SIM_CORES) --out $(CROSSINGS_OUT)/stress_ss_passive
 MISMATCH_SIM := signoff sim bench/mismatch.toml wake --corner ss_cold --samples 10 -j $(SIM_CORES) --out $(MISMATCH_OUT)/wake_ss_cold
+MISMATCH_REG_LOW := signoff sim bench/mismatch.toml regulate --corner ss_cold --at vdd=1.08 --samples 10 -j $(SIM_CORES) --out $(MISMATCH_OUT)/regulate_ss_cold
+MISMATCH_REG_HIGH := signoff sim bench/mismatch.toml regulate --corner ff_hot --at vdd=1.32 --samples 10 -j $(SIM_CORES) --out $(MISMATCH_OUT)/regulate_ff_hot
 
 .PHONY: crossings mismatch
 
@@ -66,8 +68,12 @@ mismatch: setup layout
 	mkdir -p $(MISMATCH_OUT)
 	status=0; \
 	$(MISMATCH_SIM) 2>&1 | tee $(MISMATCH_OUT)/wake_ss_cold.log || status=1; \
+	$(MISMATCH_REG_LOW) 2>&1 | tee $(MISMATCH_OUT)/regulate_ss_cold.log || status=1; \
+	$(MISMATCH_REG_HIGH) 2>&1 | tee $(MISMATCH_OUT)/regulate_ff_hot.log || status=1; \
 	$(PYTHON) python/run_record.py --target mismatch --to doc/mismatch.md \
-		--run $(MISMATCH_OUT)/wake_ss_cold "$(MISMATCH_SIM)" || status=1; \
+		--run $(MISMATCH_OUT)/wake_ss_cold "$(MISMATCH_SIM)" \
+		--run $(MISMATCH_OUT)/regulate_ss_cold "$(MISMATCH_REG_LOW)" \
+		--run $(MISMATCH_OUT)/regulate_ff_hot "$(MISMATCH_REG_HIGH)" || status=1; \
 	exit $$status
 
 # Layout picture for the documents
@@ -116,4 +122,65 @@ doc-plots: layout-plot
 	$(foreach corner,$(DOC_CORNERS),$(PLOTS_SIM) 2>&1 | tee $(PLOTS_OUT)/$(corner).log || status=1;) \
 	$(PYTHON) python/plot_wake.py $(PLOTS_OUT)/tt doc/wake_tt.png || status=1; \
 	$(PYTHON) python/plot_datasheet.py --wake $(PLOTS_OUT) --records $(MODEL_RECORDS_OUT) --to doc || status=1; \
+	exit $$status
+
+# Outside CI: 300 fixed-seed mismatch samples of the detector bench at each corner
+DETECTOR_MISMATCH_CORNERS := tt ss_cold ff_hot
+DETECTOR_MISMATCH_SAMPLES := 300
+DETECTOR_MISMATCH_OUT := build/detector_mismatch
+DETECTOR_MISMATCH_SIM = signoff sim $(CONFIG) detector --corner $(corner) --samples $(DETECTOR_MISMATCH_SAMPLES) -j $(SIM_CORES) --out $(DETECTOR_MISMATCH_OUT)/$(corner)
+
+.PHONY: detector-mismatch
+
+# One sim a corner, as for the crossings. The record is written even when a run fails, and the target then fails.
+detector-mismatch: SHELL := /bin/bash
+detector-mismatch: .SHELLFLAGS := -o pipefail -c
+
+detector-mismatch: setup
+	mkdir -p $(DETECTOR_MISMATCH_OUT)
+	status=0; \
+	$(foreach corner,$(DETECTOR_MISMATCH_CORNERS),$(DETECTOR_MISMATCH_SIM) 2>&1 | tee $(DETECTOR_MISMATCH_OUT)/$(corner).log || status=1;) \
+	$(PYTHON) python/detector_mismatch.py --to doc/detector_mismatch.md --samples $(DETECTOR_MISMATCH_SAMPLES) \
+		$(foreach corner,$(DETECTOR_MISMATCH_CORNERS),--run $(corner) $(DETECTOR_MISMATCH_OUT)/$(corner) "$(DETECTOR_MISMATCH_SIM)") \
+		|| status=1; \
+	exit $$status
+
+# Outside CI: the regulator's loop gain through the behavioural pump model at each corner, VDD 1.32 V.
+# The model takes R_EQ, C_EQ and its gain (GAIN less one) as fitted at each corner, from the calboost model records (Runs).
+LOOP_GAIN_OUT := build/loop_gain
+LOOP_GAIN_PUMP_tt := --at r_eq=10348 --at c_eq=5.609p --at pump_gain=1.8514
+LOOP_GAIN_PUMP_ss_cold := --at r_eq=12330 --at c_eq=5.223p --at pump_gain=1.8528
+LOOP_GAIN_PUMP_ff_hot := --at r_eq=9564 --at c_eq=6.229p --at pump_gain=1.8474
+LOOP_GAIN_SIM = signoff sim $(CONFIG) loopgain --corner $(corner) --at vdd=1.32 $(LOOP_GAIN_PUMP_$(corner)) --out $(LOOP_GAIN_OUT)/$(corner)
+
+.PHONY: loop-gain
+
+# The record is written even when a run fails, and the target then fails.
+loop-gain: SHELL := /bin/bash
+loop-gain: .SHELLFLAGS := -o pipefail -c
+
+loop-gain: setup
+	mkdir -p $(LOOP_GAIN_OUT)
+	status=0; \
+	$(foreach corner,$(DOC_CORNERS),$(LOOP_GAIN_SIM) 2>&1 | tee $(LOOP_GAIN_OUT)/$(corner).log || status=1;) \
+	$(PYTHON) python/loop_gain.py --to doc/loop_gain.md \
+		$(foreach corner,$(DOC_CORNERS),--run $(corner) $(LOOP_GAIN_OUT)/$(corner).log "$(LOOP_GAIN_SIM)") \
+		|| status=1; \
+	exit $$status
+
+# Outside CI: load and line regulation of the regulated mode at tt, from the regulate deck
+REGULATION_OUT := build/regulation
+REGULATION_SIM := signoff sim bench/regulation.toml regulate --corner tt -j $(SIM_CORES) --out $(REGULATION_OUT)/tt
+
+.PHONY: regulation
+
+regulation: SHELL := /bin/bash
+regulation: .SHELLFLAGS := -o pipefail -c
+
+regulation: setup layout
+	mkdir -p $(REGULATION_OUT)
+	status=0; \
+	$(REGULATION_SIM) 2>&1 | tee $(REGULATION_OUT)/tt.log || status=1; \
+	$(PYTHON) python/run_record.py --target regulation --to doc/regulation.md \
+		--run $(REGULATION_OUT)/tt "$(REGULATION_SIM)" || status=1; \
 	exit $$status

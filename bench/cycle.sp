@@ -13,8 +13,9 @@ REN EN_SOURCE EN 1k
 RTEST TEST 0 10k
 RSEQ_ENABLE SEQ_ENABLE 0 10k
 RSEQ_DISCHARGE SEQ_DISCHARGE 0 10k
+RREG REG 0 10k
 
-XDUT VDD 0 CLK VREF EN TEST SEQ_ENABLE SEQ_DISCHARGE VOUT PG calboost
+XDUT VDD 0 CLK VREF EN TEST SEQ_ENABLE SEQ_DISCHARGE REG VOUT PG calboost
 
 CLOAD VOUT 0 {cload}
 BLOAD VOUT 0 I={iload}*min(1, max(v(vout), 0)/0.05)

@@ -21,14 +21,20 @@ Voutput vout_source 0 pwl(0 2.2 {rise_start} 2.2 {rise_start+rise_time} 2.8
 + {step_at-1u} 2.35 {step_at-1u+1n} 2.4 {step_at} 2.4 {step_at+1n} 2.6)
 Routput vout_source VOUT 1k
 
-xdut VDD 0 VOUT VREF DETECT_ON PG calboost_detector
+xdut VDD 0 VOUT VREF DETECT_ON PG VFB calboost_detector
+
+* VFB load: the regulator's input gate and its wire
+XMVFBLOAD 0 VFB 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ about the regulator's input device
+XCWFB VFB 0 cparasitic c=5f
 
 * PG load: a minimum inverter and wire
 XMLOADN load_out PG 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 XMLOADP load_out PG VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XCWPG PG 0 cparasitic c=20f
 
-.tran 10n {step_at+0.5u}
+* The step is held to 5 ns. With the default 10 ns, about one mismatch sample in several hundred
+* took a step across the comparator's flip and stopped with timestep too small.
+.tran 10n {step_at+0.5u} 0 5n
 
 * The divider and comparator lag VOUT by about 0.2 us at this small overdrive, so the 30 mV/us
 * ramp reads the threshold about 5 mV high.

@@ -17,7 +17,11 @@ Renable enable_source DETECT_ON 2k
 BOUTPUT vout_source 0 V={fit_settled*(1-exp(-max(time-fit_origin, 0)/fit_tau))}
 Routput vout_source VOUT 1k
 
-xdut VDD 0 VOUT VREF DETECT_ON PG calboost_detector
+xdut VDD 0 VOUT VREF DETECT_ON PG VFB calboost_detector
+
+* VFB load: the regulator's input gate and its wire
+XMVFBLOAD 0 VFB 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ about the regulator's input device
+XCWFB VFB 0 cparasitic c=5f
 
 * PG load: a minimum inverter and wire
 XMLOADN load_out PG 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u

@@ -14,8 +14,9 @@ REN EN_SOURCE EN 1k
 RTEST TEST 0 10k
 RSEQ_ENABLE SEQ_ENABLE 0 10k
 RSEQ_DISCHARGE SEQ_DISCHARGE 0 10k
+RREG REG 0 10k
 
-XDUT VDD 0 CLK VREF EN TEST SEQ_ENABLE SEQ_DISCHARGE VOUT PG calboost
+XDUT VDD 0 CLK VREF EN TEST SEQ_ENABLE SEQ_DISCHARGE REG VOUT PG calboost
 
 * load switch gate and its leakage, and a 10 uA step from 1.8 to 2.79 us for the output resistance
 CLOAD VOUT 0 {cload}

@@ -9,6 +9,7 @@ VREFIN VREF_IN 0 {vref}
 RREF VREF_IN VREF 10k
 RTEST VDD TEST 10k
 REN EN 0 10k
+RREG REG 0 10k
 
 * clock, 1 ns edges through a driver's resistance
 VCLK CLK_IN 0 PULSE(0 {vdd} 20n 1n 1n {0.5/fclk - 1n} {1/fclk})
@@ -18,7 +19,7 @@ RCLK CLK_IN CLK 200
 CLOAD VOUT 0 {cload}
 BLOAD VOUT 0 I = {iload}*min(1, max(V(VOUT), 0)/0.05)
 
-XDUT VDD 0 CLK VREF EN TEST SEQ_ENABLE SEQ_DISCHARGE VOUT PG calboost
+XDUT VDD 0 CLK VREF EN TEST SEQ_ENABLE SEQ_DISCHARGE REG VOUT PG calboost
 
 * reset and start request
 VRESET RESET_N 0 PWL(0 0 40n 0 41n {vdd})

@@ -113,6 +113,81 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - The stress bench disables at 1.5 us and enables again at 2.5 us, and resolves the first ten cycles after each enable at steps of at most 50 ps. Since the booster precharge was added, the reservoir returns to VDD at every disable, so the case can no longer arise, and the bench keeps it.
      - stress bench, row oxide_stress.
 
+Review of the regulated mode
+----------------------------
+
+The regulated mode (the REG pin, clock-amplitude modulation through VDRV, calboost_regulator) got the same review before it was built, together with the plan to draw the remaining analog blocks. R19 to R30 are its findings. R21 concerns the drawing of the other blocks, which comes later, and stays open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R19
+     - At ff_hot and 1.32 V the pump's last full-amplitude step where VOUT passes VREG is about 0.19 V, so a regulator that acts only once VOUT has passed VREG lets it land near 3.05 V.
+     - Serious
+     - The loop takes over before VOUT reaches VREG, at the earlier of PG and an approach comparator that trips about 70 mV below VREF at VFB. At that moment the integrator is preset, so VDRV drops at once to 9/8 VREF (the ceiling), the buffer's pull-down and the drivers' own load take VDRV down within a period, and a zero in the compensation gives the proportional band on the rest of the approach. Taking over at PG alone left 3.03 V, because the detector's delay let two full steps through (failure note on the regulated overshoot).
+     - row reg_overshoot at 1.32 V at every corner.
+   * - R20
+     - A PMOS pass device alone leaves VDRV a high-impedance node whose pole falls near 0.45 MHz, within a factor of three of the crossover.
+     - Serious
+     - VDRV is driven both ways by a current-mirror buffer in unity-like feedback (gain 9/8, 24 times mirror up, 4 times down), whose loop sets VDRV's pole at several megahertz whatever the drivers draw, with a 10 pF reservoir. The loop's crossover is set near 300 kHz at the corner of highest gain.
+     - row reg_ringing at 1.32 V at every corner, and the loop-gain record (``make loop-gain``, doc/loop_gain.md).
+   * - R21
+     - Once the booster and detector are drawn, every bench simulates their extracted netlists, so the two circuit faults planted in their schematics would move no figure, and a regulator fault would go silent the same way.
+     - Serious
+     - Not built yet. The circuit faults move to the clock generator before those blocks are drawn. Until then the regulator's fault sits in its schematic, which every bench still simulates.
+     - listed in signoff/pending.
+   * - R22
+     - Regulated benches of 8 us at every corner and supply, a regulated stress run, a whole-circuit mismatch run and a regulated model fit would double or triple CI's time.
+     - Serious
+     - One regulate deck of 4 us, run at 1.08 and 1.32 V at every corner and at tt and 1.2 V for power, one regulated stress run a corner, the trip level's mismatch on a block bench (regtrip), and the regulated model and whole-circuit mismatch as make targets outside CI.
+     - CI's time, reported in the README.
+   * - R23
+     - The drivers' current was taken as 2 C VCK f, which holds only in the first wake cycles, and would have sized the reservoir and power eightfold too large.
+     - Minor
+     - The reservoir is sized for about 1 pC a settled plate edge. The bypass carries the wake-up edges.
+     - the regulate bench's idrv_ua (about 52 uA at every corner measured so far) and row reg_supply_power.
+   * - R24
+     - An enable in regulated mode would start with the regulator's bias and pass device off, and the first transfers would stall on VDRV.
+     - Minor
+     - The bypass ties VDRV to VDD from the enable until the loop takes over, and the bias runs from REG_ON, so it has settled by then.
+     - row reg_rise at 1.08 V.
+   * - R25
+     - When REG rises with VOUT near 3.7 V, VOUT falls with the pump's time constant in about 1 us, not 4 us.
+     - Minor
+     - The stress deck with REG high holds each REG level for 1 us while enabled. The approach comparator sees VFB above its trip at once, so the loop takes over with the preset ceiling.
+     - row reg_oxide_stress (regstress bench).
+   * - R26
+     - With the plates swinging VCK, the auxiliary devices that reset S2's and S3's gates get less drive, near a thick-oxide threshold at ss_cold and 1.32 V.
+     - Minor
+     - The regulate bench prints the least source-gate drive of each switch.
+     - drive_s1_v, drive_s2_v and drive_s3_v of the regulate runs, at ss_cold and 1.32 V among them.
+   * - R27
+     - REG_ON made from the enable itself would lift a high plate by about 0.47 V through the bypass as the discharge starts.
+     - Minor
+     - REG_ON = REG and RUN, from the clock generator's latched enable, so the regulator stops with the last pumping phase.
+     - row reg_oxide_stress through the disable.
+   * - R28
+     - The level budget did not add up, and a pair like the detector's would take 1.5% of the 3%.
+     - Minor
+     - The error amplifier's pair is 4 by 4 um, degenerated, with a 4 by 4 um mirror, for about 2 mV of offset sigma at VFB. Its gate on VFB is a pole of the loop and a load on the divider (failure note on the detector tap).
+     - row reg_trip_level, 30 samples at every corner (regtrip bench).
+   * - R29
+     - At 1.08 V and ss_cold the 12 uA load needs VCK near dropout, so ringing there shows nothing of the loop.
+     - Minor
+     - reg_ringing is judged at 1.32 V only.
+     - row reg_ringing.
+   * - R30
+     - A compensation fault that makes the loop oscillate can leave reg_ringing with no value, which the fault check does not count, and the drawn regulator's own row could not close a loop.
+     - Minor
+     - The compensation fault (``tests/faults/regulator_comp_cap_mistyped.patch``) is aimed at reg_overshoot. The regulate bench's post prints every figure it can and names a missing one, so an oscillating loop still gives a peak and a level. The regulator's own row will be the trip level on the regtrip block bench.
+     - the fault's entry in calboost.toml.
+
 Repairs after the first whole circuit
 -------------------------------------
 

@@ -8,6 +8,8 @@ XMNA FLYA FLYB VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.1
 XMNB FLYB FLYA VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ matches XMNA
 XMPA FLYA FLYB VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ passes the high flying node to VBST, wide for the same reason
 XMPB FLYB FLYA VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matches XMPA
+XCWFA FLYA VSS cparasitic c=5f $ from the 32 um plate to the latch
+XCWFB FLYB VSS cparasitic c=5f $ from the 32 um plate to the latch
 
 * Idle precharge. VBST and both flying nodes sit at VDD while disabled, so the first window already
 * swings a full VDD and the doubler latches in its first cycle.
@@ -16,6 +18,9 @@ XDRVPRE VDD VSS VBST IDLE PRECHARGE_B PRECHARGE_DONE calboost_booster_driver
 XMPV VBST PRECHARGE_B VDD VBST sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 pF in well under 1 us of idle
 XMPFA FLYA PRECHARGE_B VDD VBST sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ flying node A
 XMPFB FLYB PRECHARGE_B VDD VBST sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ flying node B
+XCWIDLE IDLE VSS cparasitic c=1f
+XCWPRE PRECHARGE_B VSS cparasitic c=4f $ gate line past both flying capacitors
+XCWPRED PRECHARGE_DONE VSS cparasitic c=1f $ unused output, its stub only
 XCRES VBST VSS cap_cmim w=36.5u l=36.5u $ 2 pF reservoir, keeps the ripple under 0.1 V
 XCWB VBST VSS cparasitic c=20f $ VBST rail
 
@@ -29,6 +34,7 @@ XDRV2 VDD VSS VBST A2 FB2 FB2_DONE calboost_booster_driver
 .subckt calboost_booster_driver VDD VSS VBST WINDOW FB DONE
 XMINVP WINDOW_B WINDOW VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ local complement
 XMINVN WINDOW_B WINDOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCWWB WINDOW_B VSS cparasitic c=2f
 
 * cross-coupled level shifter
 XMLN1 SHIFT WINDOW VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ only 1.08 V of drive at ss_cold, so wide against the latch
@@ -40,6 +46,8 @@ XMLP2 SHIFT_B SHIFT VBST VBST sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p 
 * off, and took it 0.47 V below ground, 2.9 V under VBST at the other PMOS. The load roughly halves that.
 XCSH SHIFT VSS cap_cmim w=2.58u l=2.58u $ 10 fF, more would load VBST
 XCSHB SHIFT_B VSS cap_cmim w=2.58u l=2.58u $ 10 fF
+XCWSH SHIFT VSS cparasitic c=2f
+XCWSHB SHIFT_B VSS cparasitic c=2f
 
 * output stage on VBST
 XMOP FB SHIFT_B VBST VBST sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ lifts two bootstrap capacitors in about 1 ns
@@ -55,6 +63,9 @@ XMB1P DONE_B DONE_RAW VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.20
 XMB1N DONE_B DONE_RAW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB2P DONE DONE_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the clock generator
 XMB2N DONE DONE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCWSENSE SENSE VSS cparasitic c=1f
+XCWDRAW DONE_RAW VSS cparasitic c=1f
+XCWDB DONE_B VSS cparasitic c=1f
 .ends calboost_booster_driver
 
 .subckt calboost_booster_inv A Y VDD VSS

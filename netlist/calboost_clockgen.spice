@@ -1,6 +1,6 @@
 * calboost_clockgen: mode select, clock gate, closed-loop four-phase generator
 
-.subckt calboost_clockgen VDD VSS CLK EN TEST SEQ_ENABLE SEQ_DISCHARGE FB13_DONE FB2_DONE P1 P2 A13 A2 A13_AUX BCLK BCLK_B DISCHARGE DETECT_ON
+.subckt calboost_clockgen VDD VSS CLK EN TEST SEQ_ENABLE SEQ_DISCHARGE REG VDRV FB13_DONE FB2_DONE P1 P2 A13 A2 A13_AUX BCLK BCLK_B DISCHARGE DETECT_ON REG_ON
 * clock input
 XICLK1 CLK CLK_B VDD VSS calboost_clockgen_inv wn=0.5u wp=1u
 XICLK2 CLK_B CLK_IN VDD VSS calboost_clockgen_inv wn=1u wp=2u
@@ -27,6 +27,10 @@ XNGATE CLK_IN RUN GATED_B VDD VSS calboost_clockgen_nand2 wn=1u wp=1u
 XIGATE1 GATED_B PHASE_CLK VDD VSS calboost_clockgen_inv wn=1u wp=2u
 XIGATE2 PHASE_CLK PHASE_CLK_B VDD VSS calboost_clockgen_inv wn=1u wp=2u
 
+* Regulated mode follows the latched enable, so the regulator stops with the last pumping phase.
+XNREG REG RUN REG_ON_B VDD VSS calboost_clockgen_nand2 wn=0.6u wp=0.6u
+XIREG REG_ON_B REG_ON VDD VSS calboost_clockgen_inv wn=0.5u wp=1u
+
 * Pumping phase. It turns only after the closing window's boosted phase is back high (FB13_DONE, FB2_DONE).
 XNPH1 PHASE_CLK FB2_DONE PHASE_SET_B VDD VSS calboost_clockgen_nand2 wn=0.6u wp=0.6u
 XNPH2 PHASE_CLK_B FB13_DONE PHASE_RESET_B VDD VSS calboost_clockgen_nand2 wn=0.6u wp=0.6u
@@ -44,27 +48,30 @@ XID2B P2_DOWN_B1 P2_DOWN_B2 VDD VSS calboost_clockgen_inv wn=0.3u wp=0.6u
 XID2C P2_DOWN_B2 P2_DOWN VDD VSS calboost_clockgen_inv wn=0.3u wp=0.6u
 XCD2 P2_DOWN_B2 VSS cap_cmim w=4u l=4u
 
-* P1 driver, tapered for 8 pF
+* P1 driver, tapered for 8 pF. The last pull-up runs from VDRV, which sets the plate swing.
 XNP1 RUN PHASE_B P2_DOWN P1_B VDD VSS calboost_clockgen_nand3 wn=1.2u wp=0.8u
 XIP1A P1_B P1_1 VDD VSS calboost_clockgen_inv wn=1.2u wp=2.8u
 XMP1BN P1_2 P1_1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMP1BP P1_2 P1_1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XMP1CN P1 P1_2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u $ about 100 Ohm into the bottom plates
-XMP1CP P1 P1_2 VDD VDD sg13_lv_pmos w=56u l=0.13u ng=16 as=11.69p ad=10.64p ps=69.68u pd=62.08u $ matches the pull-down
+XMP1CP P1 P1_2 VDRV VDD sg13_lv_pmos w=56u l=0.13u ng=16 as=11.69p ad=10.64p ps=69.68u pd=62.08u $ matches the pull-down
 
-* P2 driver, tapered for 8 pF
+* P2 driver, tapered for 8 pF, its last pull-up on VDRV
 XNP2 RUN PHASE P1_DOWN P2_B VDD VSS calboost_clockgen_nand3 wn=1.2u wp=0.8u
 XIP2A P2_B P2_1 VDD VSS calboost_clockgen_inv wn=1.2u wp=2.8u
 XMP2BN P2_2 P2_1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMP2BP P2_2 P2_1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XMP2CN P2 P2_2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u $ about 100 Ohm into the bottom plates
-XMP2CP P2 P2_2 VDD VDD sg13_lv_pmos w=56u l=0.13u ng=16 as=11.69p ad=10.64p ps=69.68u pd=62.08u $ matches the pull-down
+XMP2CP P2 P2_2 VDRV VDD sg13_lv_pmos w=56u l=0.13u ng=16 as=11.69p ad=10.64p ps=69.68u pd=62.08u $ matches the pull-down
 
-* Opening guard. A window opens once its rising plate has passed about 2/3 VDD.
-XIS1 P1 P1_LOW VDD VSS calboost_clockgen_inv wn=0.3u wp=1.5u $ threshold raised toward 2/3 VDD
-XIS1B P1_LOW P1_HIGH VDD VSS calboost_clockgen_inv wn=0.5u wp=1u
-XIS2 P2 P2_LOW VDD VSS calboost_clockgen_inv wn=0.3u wp=1.5u $ threshold raised toward 2/3 VDD
-XIS2B P2_LOW P2_HIGH VDD VSS calboost_clockgen_inv wn=0.5u wp=1u
+* Opening guard. A window opens once its rising plate has passed about 2/3 of the plate swing, so
+* the sense inverters run from VDRV, and a level shifter hands a full VDD level to the window gates.
+XIS1 P1 P1_LOW VDRV VSS calboost_clockgen_inv wn=0.3u wp=1.5u $ threshold raised toward 2/3 VDRV
+XIS1B P1_LOW P1_SENSE VDRV VSS calboost_clockgen_inv wn=0.5u wp=1u
+XLS1 P1_SENSE P1_LOW P1_HIGH VDD VSS calboost_clockgen_shift
+XIS2 P2 P2_LOW VDRV VSS calboost_clockgen_inv wn=0.3u wp=1.5u $ threshold raised toward 2/3 VDRV
+XIS2B P2_LOW P2_SENSE VDRV VSS calboost_clockgen_inv wn=0.5u wp=1u
+XLS2 P2_SENSE P2_LOW P2_HIGH VDD VSS calboost_clockgen_shift
 
 * windows
 XNA13 PHASE_CLK P2_HIGH A13_B VDD VSS calboost_clockgen_nand2 wn=0.8u wp=0.8u
@@ -98,6 +105,60 @@ XCWA2 A2 VSS cparasitic c=10f $ to the booster
 XCWB BCLK VSS cparasitic c=20f $ to the doubler
 XCWBB BCLK_B VSS cparasitic c=20f $ to the doubler
 XCWD DISCHARGE VSS cparasitic c=10f $ to the discharge switch
+XCWREG REG VSS cparasitic c=5f $ mode input route
+XCWDRV VDRV VSS cparasitic c=10f $ from the regulator
+XCWREGON REG_ON VSS cparasitic c=10f $ to the regulator
+XCWDET DETECT_ON VSS cparasitic c=10f $ to the booster and detector
+XCWA13X A13_AUX VSS cparasitic c=5f $ to the core
+XCWENA ENABLE VSS cparasitic c=3f $ mode select to latch and detector enable
+XCWRUN RUN VSS cparasitic c=5f $ to the clock gate and both drivers
+XCWPC PHASE_CLK VSS cparasitic c=5f $ to the phase latch, windows and doubler clock
+XCWPCB PHASE_CLK_B VSS cparasitic c=5f $ to the phase latch, windows and doubler clock
+XCWD1B2 P1_DOWN_B2 VSS cparasitic c=1f
+XCWD2B2 P2_DOWN_B2 VSS cparasitic c=1f
+XCWP11 P1_1 VSS cparasitic c=3f $ to the second stage
+XCWP12 P1_2 VSS cparasitic c=5f $ across the final stage
+XCWP21 P2_1 VSS cparasitic c=3f $ to the second stage
+XCWP22 P2_2 VSS cparasitic c=5f $ across the final stage
+XCWP1H P1_HIGH VSS cparasitic c=2f
+XCWP2H P2_HIGH VSS cparasitic c=2f
+XCWB2 BCLK_2 VSS cparasitic c=3f $ across the doubler clock driver
+XCWBB2 BCLK_B2 VSS cparasitic c=3f $ across the doubler clock driver
+XCWFB13 FB13_DONE VSS cparasitic c=5f $ from the booster
+XCWFB2 FB2_DONE VSS cparasitic c=5f $ from the booster
+XCWCLKB CLK_B VSS cparasitic c=1f
+XCWCLKIN CLK_IN VSS cparasitic c=1f
+XCWTESTB TEST_B VSS cparasitic c=1f
+XCWENB EN_B VSS cparasitic c=1f
+XCWMUXEN1 MUX_EN1 VSS cparasitic c=1f
+XCWMUXEN2 MUX_EN2 VSS cparasitic c=1f
+XCWMUXDIS1 MUX_DIS1 VSS cparasitic c=1f
+XCWMUXDIS2 MUX_DIS2 VSS cparasitic c=1f
+XCWDETECTB DETECT_B VSS cparasitic c=1f
+XCWENABLEB ENABLE_B VSS cparasitic c=1f
+XCWLATCHS LATCH_S VSS cparasitic c=1f
+XCWLATCHR LATCH_R VSS cparasitic c=1f
+XCWRUNB RUN_B VSS cparasitic c=1f
+XCWGATEDB GATED_B VSS cparasitic c=1f
+XCWPHASESETB PHASE_SET_B VSS cparasitic c=1f
+XCWPHASERESETB PHASE_RESET_B VSS cparasitic c=1f
+XCWPHASE PHASE VSS cparasitic c=1f
+XCWPHASEB PHASE_B VSS cparasitic c=1f
+XCWREGONB REG_ON_B VSS cparasitic c=1f
+XCWP1DOWNB1 P1_DOWN_B1 VSS cparasitic c=1f
+XCWP1DOWN P1_DOWN VSS cparasitic c=1f
+XCWP2DOWNB1 P2_DOWN_B1 VSS cparasitic c=1f
+XCWP2DOWN P2_DOWN VSS cparasitic c=1f
+XCWP1B P1_B VSS cparasitic c=1f
+XCWP2B P2_B VSS cparasitic c=1f
+XCWP1LOW P1_LOW VSS cparasitic c=1f
+XCWP1SENSE P1_SENSE VSS cparasitic c=1f
+XCWP2LOW P2_LOW VSS cparasitic c=1f
+XCWP2SENSE P2_SENSE VSS cparasitic c=1f
+XCWA13B A13_B VSS cparasitic c=1f
+XCWA2B A2_B VSS cparasitic c=1f
+XCWBCLK1 BCLK_1 VSS cparasitic c=1f
+XCWBCLKB1 BCLK_B1 VSS cparasitic c=1f
 .ends calboost_clockgen
 
 .subckt calboost_clockgen_inv A Y VDD VSS wn=0.5u wp=1u
@@ -110,6 +171,7 @@ XMNA Y A MID VSS sg13_lv_nmos w=wn l=0.13u ng=1 as='wn*0.34u' ad='wn*0.34u' ps='
 XMNB MID B VSS VSS sg13_lv_nmos w=wn l=0.13u ng=1 as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)'
 XMPA Y A VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
 XMPB Y B VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
+XCWMID MID VSS cparasitic c=0.5f
 .ends calboost_clockgen_nand2
 
 .subckt calboost_clockgen_nand3 A B C Y VDD VSS wn=0.9u wp=0.6u
@@ -119,4 +181,15 @@ XMNC MID2 C VSS VSS sg13_lv_nmos w=wn l=0.13u ng=1 as='wn*0.34u' ad='wn*0.34u' p
 XMPA Y A VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
 XMPB Y B VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
 XMPC Y C VDD VDD sg13_lv_pmos w=wp l=0.13u ng=1 as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
+XCWMID1 MID1 VSS cparasitic c=0.5f
+XCWMID2 MID2 VSS cparasitic c=0.5f
 .ends calboost_clockgen_nand3
+
+* VDRV-level pair in, VDD level out
+.subckt calboost_clockgen_shift IN IN_B Y VDD VSS
+XMNA Y_B IN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wins against XMPA with only 0.8 V of gate drive
+XMNB Y IN_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMNA
+XMPA Y_B Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak cross-coupled load
+XMPB Y Y_B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XMPA
+XCWYB Y_B VSS cparasitic c=1f
+.ends calboost_clockgen_shift

@@ -1,6 +1,7 @@
 """Waveform measurements for the calboost benches."""
 
 from dataclasses import dataclass
+from numbers import Real
 from pathlib import Path
 
 import numpy as np
@@ -121,6 +122,21 @@ def cycle_count(time, clk, enable, pg, vdd):
     return int(np.count_nonzero((edges > start) & (edges <= stop)))
 
 
+def pg_falls(time, pg, vdd, start, stop):
+    """PG's falling half-supply crossings after its first rise past start, up to and including stop."""
+    time = np.asarray(time, dtype=float)
+    _check(time, pg)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start * 1e6:.4g} to {stop * 1e6:.4g} us is empty or lies outside the "
+                           f"waveform ({time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us)")
+    half = _levels(time, vdd) / 2
+    rose = crossing(time, pg, half, after=start, name="PG")
+    if rose > stop:
+        raise MeasureError(f"PG does not rise between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+    falls = crossings(time, pg, half, rising=False)
+    return int(np.count_nonzero((falls > rose) & (falls <= stop)))
+
+
 # Integrals and means
 
 def integral(time, values, start, stop):
@@ -140,6 +156,57 @@ def mean(time, values, start, stop):
     if stop <= start:
         raise MeasureError("an averaging window must have a positive length")
     return integral(time, values, start, stop) / (stop - start)
+
+
+def _numbers(values, what):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a list of numbers") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what} holds values that are not finite")
+    return values
+
+
+def _running_integral(time, values, at):
+    """Trapezoidal integral of a trace from its first time point to each time in at, exact between samples."""
+    widths = np.diff(time)
+    cumulative = np.concatenate(([0.0], np.cumsum(widths * (values[:-1] + values[1:]) / 2)))
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    into, width = at - time[index], widths[index]
+    slope = np.divide(values[index + 1] - values[index], width, out=np.zeros_like(into), where=width > 0)
+    return cumulative[index] + into * (values[index] + slope * into / 2)
+
+
+def period_average(time, values, period, points=10):
+    """Running mean over the trailing period, at points per period from one period in up to the last time point.
+
+    Returns (times, means); the samples are spaced period / points and the last is the waveform's end.
+    """
+    time, values = _numbers(time, "the time axis"), _numbers(values, "the waveform")
+    _check(time, values)
+    if not (isinstance(period, Real) and np.isfinite(period) and period > 0):
+        raise MeasureError(f"the averaging period must be positive, not {period!r}")
+    if not (isinstance(points, int) and points > 0):
+        raise MeasureError(f"the samples per period must be a positive whole number, not {points}")
+    span, spacing = time[-1] - time[0], period / points
+    if span < period:
+        raise MeasureError(f"the waveform lasts {span * 1e6:.4g} us, less than one period of {period * 1e6:.4g} us")
+    count = int(np.floor((span - period) / spacing * (1 + 1e-9)))
+    times = np.maximum(time[-1] - spacing * np.arange(count, -1, -1), time[0] + period)
+    averages = (_running_integral(time, values, times) - _running_integral(time, values, times - period)) / period
+    return times, averages
+
+
+def peak(time, values, start, stop):
+    """The highest value of a trace from start to stop, its linear interpolation at both ends included."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    _check(time, values)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start * 1e6:.4g} to {stop * 1e6:.4g} us is empty or lies outside the "
+                           f"waveform ({time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us)")
+    ends = np.interp([start, stop], time, values)
+    return float(np.max(np.concatenate((ends, values[(time > start) & (time < stop)]))))
 
 
 # Wake and cycle figures
@@ -175,19 +242,19 @@ def wake_figures(time, en, pg, vout, vdd, ivdd, vbst, isub, fclk):
     }
 
 
-def guard_figures(time, p1, fb13, fb2, vbst, vdd, fclk):
+def guard_figures(time, p1, fb13, fb2, vbst, vdd, fclk, settled_at=SETTLED_AT):
     """Least opening guard, closing guard and width of the transfer windows over the settled window, in ns.
 
     A window is open while its boosted phase is below half of VBST. Window 13 must open after the P1 falling
     edge that starts its half period and close before the next P1 rising edge; window 2 the other way round.
     A guard is negative where the window overlaps the pumping edge. The ten periods end half a period before
-    the settled time, so that every window counted also closes inside the run.
+    settled_at (SETTLED_AT unless given), so that every window counted also closes inside the run.
     """
     time = np.asarray(time, dtype=float)
     _check(time, p1, fb13, fb2, vbst)
     if not fclk > 0:
         raise MeasureError(f"the clock frequency must be positive, not {fclk}")
-    start, stop = SETTLED_AT - (SETTLED_CYCLES + 0.5) / fclk, SETTLED_AT - 0.5 / fclk
+    start, stop = settled_at - (SETTLED_CYCLES + 0.5) / fclk, settled_at - 0.5 / fclk
     half_supply, half_boost = _levels(time, vdd) / 2, np.asarray(vbst, dtype=float) / 2
     p1_rises, p1_falls = crossings(time, p1, half_supply), crossings(time, p1, half_supply, rising=False)
     if len(p1_rises) == 0 or len(p1_falls) == 0:
@@ -217,18 +284,18 @@ def guard_figures(time, p1, fb13, fb2, vbst, vdd, fclk):
     return {"guard_open_ns": min(opening) * 1e9, "guard_close_ns": min(closing) * 1e9, "window_ns": min(widths) * 1e9}
 
 
-def switch_drive(time, gate, source_side, drain_side, phase, vbst, fclk, name="the switch"):
+def switch_drive(time, gate, source_side, drain_side, phase, vbst, fclk, name="the switch", settled_at=SETTLED_AT):
     """Least source-gate drive of a bootstrapped switch over the settled window, in volts.
 
     A window is open while the switch's boosted phase is below half of VBST. The drive of one window is the
     mean, over the open window, of the higher of the two channel terminals less the gate. The same ten periods
-    as the guard figures are judged.
+    as the guard figures are judged, ending half a period before settled_at.
     """
     time = np.asarray(time, dtype=float)
     _check(time, gate, source_side, drain_side, phase, vbst)
     if not fclk > 0:
         raise MeasureError(f"the clock frequency must be positive, not {fclk}")
-    start, stop = SETTLED_AT - (SETTLED_CYCLES + 0.5) / fclk, SETTLED_AT - 0.5 / fclk
+    start, stop = settled_at - (SETTLED_CYCLES + 0.5) / fclk, settled_at - 0.5 / fclk
     half_boost = np.asarray(vbst, dtype=float) / 2
     opens = crossings(time, phase, half_boost, rising=False)
     closes = crossings(time, phase, half_boost)
@@ -244,6 +311,70 @@ def switch_drive(time, gate, source_side, drain_side, phase, vbst, fclk, name="t
         value = mean(time, drive, opened, later[0])
         least = value if least is None else min(least, value)
     return least
+
+
+# Load step figures, from the running mean over one clock period
+
+SETTLED_SPAN = 0.25
+
+
+def _window_mean(times, averages, stop, period):
+    start = stop - SETTLED_CYCLES * period
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"the ten periods from {start * 1e6:.4g} to {stop * 1e6:.4g} us are not all covered by "
+                           f"the period average ({times[0] * 1e6:.4g} to {times[-1] * 1e6:.4g} us)")
+    return mean(times, averages, start, stop)
+
+
+def settled_level(time, values, stop, period):
+    """Mean of the period average over the ten periods that end at stop."""
+    return _window_mean(*period_average(time, values, period), stop, period)
+
+
+def dip_pct(time, values, step, period):
+    """How far the lowest period average after the step falls below the settled level before it, in percent."""
+    times, averages = period_average(time, values, period)
+    before = _window_mean(times, averages, step, period)
+    after = averages[times >= step]
+    if len(after) == 0:
+        raise MeasureError(f"the waveform ends at {times[-1] * 1e6:.4g} us, before the step at {step * 1e6:.4g} us")
+    if not before > 0:
+        raise MeasureError(f"the level before the step is {before:.4g} V, so a dip can't be a fraction of it")
+    return 100 * (before - after.min()) / before
+
+
+def _load_step(time, values, step, period):
+    """The period average, the index of its lowest point from the step on, and its mean over the last ten periods."""
+    times, averages = period_average(time, values, period)
+    if times[-1] - SETTLED_CYCLES * period < step:
+        raise MeasureError(f"the waveform ends at {times[-1] * 1e6:.4g} us, less than ten periods after the step "
+                           f"at {step * 1e6:.4g} us")
+    after = np.nonzero(times >= step)[0]
+    return times, averages, after[np.argmin(averages[after])], _window_mean(times, averages, times[-1], period)
+
+
+def final_level(time, values, step, period):
+    """Mean of the period average over the last ten periods, which must all come after the step."""
+    return _load_step(time, values, step, period)[3]
+
+
+def ringing_pct(time, values, step, period):
+    """Highest period average above the final level after the lowest point, in percent of the recovery.
+
+    Refused where the period average over the last ten periods spans more than a quarter of the recovery, or
+    where the final level is not above the lowest point, since such a loop has not settled or not recovered.
+    """
+    times, averages, lowest, final = _load_step(time, values, step, period)
+    depth = final - averages[lowest]
+    # A recovery below a millionth of the level is rounding, not a recovery.
+    if not depth > 1e-6 * abs(final):
+        raise MeasureError(f"the level never recovers from the step: its final {final:.6g} V is not above its lowest "
+                           f"{averages[lowest]:.6g} V")
+    span = np.ptp(averages[times >= times[-1] - SETTLED_CYCLES * period])
+    if span > SETTLED_SPAN * depth:
+        raise MeasureError(f"the level has not settled: its period average spans {span * 1e3:.4g} mV over the last "
+                           f"ten periods, more than a quarter of its {depth * 1e3:.4g} mV recovery")
+    return 100 * max(0.0, averages[lowest:].max() - final) / depth
 
 
 PG_WITHIN = 1.0e-6

@@ -4,20 +4,23 @@ calboost is a fast-wake gate-drive charge pump for a power-management chip on IH
 
 The pump is a two-stage Dickson pump whose charge-transfer switches are PMOS devices in their own n-wells, each well tied to the switch's output through a 2.3 kOhm poly resistor. The well then follows the output between clock edges, and a source junction that a charge-sharing edge forward-biases only charges the well, so little charge reaches the substrate. Each switch has an auxiliary PMOS and a bootstrap capacitor, and a clock booster drives the bootstrap capacitors with control phases that swing from 0 to about 2 VDD, so the switches stay in triode as the output nears steady state. The auxiliary device resets each switch gate to the switch's output before its window, helped by a short gap in which both pumping plates are low. A four-phase generator closes its non-overlap loop through VDD-domain copies of the boosted phases, and the booster is precharged to VDD while the pump is idle. A divider and comparator flag power-good, a cascoded switch discharges the gate at power-down, and a SystemVerilog sequencer can take the pump over for self-test.
 
+With the REG pin high, calboost holds VOUT at VREG = VREF x 25/7 = 2.857 V instead of letting it settle near 2.85 VDD (3.7 V at 1.32 V). A regulator lowers the amplitude of the pumping phases, whose drivers' last stages run from its output VDRV (section Regulated mode below). With REG low VDRV is tied to VDD and every row of the specification is judged as before.
+
 The pump core (C1 and C2 as one interdigitated array, the three switch cells and a substrate-tie ring) is drawn in Magic by `layout/calboost_pump_core.tcl` and simulated from its extracted netlist in every whole-circuit bench. The other blocks are hand-written schematics.
 
 A real-number SystemVerilog model of the pump and detector (`rtl/calboost_pump_model.sv`) takes its equivalent resistance, capacitance and gain at each corner from transistor runs that the model bench makes, and runs the supply sweeps, load steps and duty-cycled rail that are too long for transistors. The sequencer is checked around that model in Icarus, goes through the kit's stock OpenROAD flow, and co-simulates with the transistors in the self-test bench. doc/datasheet.md is the datasheet.
 
 ```
-             EN   TEST   SEQ_ENABLE  SEQ_DISCHARGE
-              |     |        |           |
- CLK ---> [ clockgen: mode select, clock gate, 4-phase, drivers ]
-              | P1 P2 (pump)  | A13 A2 (windows)  ^ FB13_DONE FB2_DONE   | DISCHARGE
-              v               v                   |                      v
- VDD ---> [ pump: C1, C2, switches S1 S2 S3, booster ] --> VOUT --> 10 pF + 2 uA
-                                                       |     |
-                                       [ discharge ] <-+     +-> [ detector ] --> PG
-                                                                    ^ VREF
+             EN   TEST   SEQ_ENABLE  SEQ_DISCHARGE  REG
+              |     |        |           |           |
+ CLK ---> [ clockgen: mode select, clock gate, 4-phase, drivers ] <----------- VDRV ----+
+              | P1 P2 (pump)  | A13 A2 (windows)  ^ FB13_DONE FB2_DONE   | DISCHARGE    |
+              v               v                   |                      v              |
+ VDD ---> [ pump: C1, C2, switches S1 S2 S3, booster ] --> VOUT --> 10 pF + 2 uA        |
+                                                       |     |                          |
+                                       [ discharge ] <-+     +-> [ detector ] --> PG    |
+                                                                    ^ VREF  | VFB  |    |
+                                      REG_ON (clockgen) ------> [ regulator ] <----+ ---+
 ```
 
 ## Results
@@ -62,6 +65,19 @@ The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27
 
 Outside CI, `make crossings` ran each block's shortest bench at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and every row held (rise time 0.33 to 0.44 us, output over supply at least 1.932 V, no cycle errors, threshold 2.503 to 2.506 V without mismatch). Its stress run at ss, -40 C, 1.32 V with the high MIM corner gave 2.603 V. `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.476 to 0.492 us, window at least 13.8 ns, guards at least 2.0 ns, and switch drives at least 1.22, 1.10 and 1.28 V. doc/crossings.md and doc/mismatch.md hold every figure with its command.
 
+### Regulated mode
+
+With REG high the pump holds VOUT at VREG = VREF x 25/7 = 2.857 V by modulating the amplitude VCK of its pumping phases, after *High-Performance Integrated Charge Pumps*, section 2.7.2 (Fig. 2.27). The last pull-up of each plate driver runs from VDRV, so the plates swing from 0 to VDRV, and the pump settles near VDD + 1.85 VDRV - I R_EQ. The regulator (`netlist/calboost_regulator.spice`) compares VFB, the detector's divider node 7 of its 25 units above VSS, with VREF, so the level shares the PG tap's unit matching and draws no divider current of its own.
+
+| Part | Design |
+|---|---|
+| Mode | REG_ON = REG and RUN, made in the clock generator from its latched enable, so the regulator stops with the last pumping phase. The regulator's bias, error amplifier and buffer run while REG_ON is high. |
+| Bypass | A 600 um PMOS ties VDRV to VDD while the loop is not in charge (REG low, and in a regulated wake until the loop takes over), so the wake's plate edges of several mA come from VDD and the rise is that of normal mode. |
+| Handover | The loop takes over at the earlier of PG and an approach comparator, a skewed pair that trips about 70 mV below VREF at VFB (0.25 V below VREG at VOUT, more when hot), and keeps it until REG_ON falls. PG alone comes two pump steps too late at 1.32 V (failure note on the regulated overshoot). |
+| Error amplifier | NMOS pair of 4 by 4 um at 0.5 uA a side, VFB against VREF, with a 4 by 4 um PMOS mirror. Its output ctrl carries a 3 pF integrating capacitor in series with 100 kOhm, whose zero gives the proportional band on the approach. While the loop is not in charge, ctrl and the capacitor are preset to VREF, which puts a ceiling on VDRV at the handover. |
+| VDRV buffer | A current-mirror amplifier in unity gain with mirrors of 24 up and 4 down, so VDRV is driven both ways, its pole sits at several megahertz whatever the drivers draw, and it can fall 0.3 V within a period. A 10 pF MIM reservoir carries each plate edge of about 1 pC. |
+| Window sense | The opening guard's sense inverters run from VDRV and trip at about 2/3 of the plate swing, and a level shifter hands a full VDD level to the window gates. The phase-gap sense stays on VDD. |
+
 ### Pump core layout
 
 ![Pump core layout](doc/pump_core_layout.png)
@@ -72,7 +88,7 @@ The core measures 148.9 by 126.0 um (18,769 um2 as signoff reports it, against t
 
 ### Feedback loops and start-up
 
-calboost has no feedback amplifier. The detector's comparator runs open loop with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit. Two blocks close a loop of their own. The clock generator turns each pumping phase only once the closing window's boosted phase is back high, and the wake bench prints the guards of that loop. The booster's doubler starts from its idle precharge, or from zero at power-up, and the startup bench shows that start from every node at zero (vbst_ready_us beside pgood_us). The design review table says the same, with the runs that cover each.
+The regulator is calboost's only feedback amplifier, and its loop runs only with REG high. Its phase margin at each corner at 1.32 V comes from a loop-gain run with the pump's pole and sampled delay in the loop (`make loop-gain`, doc/loop_gain.md), and its step response from the ringing row of the regulate bench. Its bias comes from a resistor, so it needs no start-up circuit. The detector's comparator runs open loop with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit. Two blocks close a loop of their own. The clock generator turns each pumping phase only once the closing window's boosted phase is back high, and the wake bench prints the guards of that loop. The booster's doubler starts from its idle precharge, or from zero at power-up, and the startup bench shows that start from every node at zero (vbst_ready_us beside pgood_us). The design review table says the same, with the runs that cover each.
 
 ## Running it
 
@@ -86,12 +102,15 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make wake` | the whole circuit waking at tt: prints rise time, output level, supply power and the switch drives, and writes `build/main/wake_tt.png` |
 | `make test` | the pytest tests of the sizing script, the measurements, the model fit, the logic bench's script and the rule-check script |
 | `make signoff` | both sign-off runs, the drawn core's and the whole circuit's |
-| `make crossings` | each block's shortest bench at the corner crossings outside CI, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner; writes `doc/crossings.md` |
-| `make mismatch` | ten fixed-seed mismatch samples of the wake bench at ss_cold; writes `doc/mismatch.md` |
+| `make crossings` | each block's shortest bench at the corner crossings outside CI, the regulate bench among them, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner; writes `doc/crossings.md` |
+| `make mismatch` | ten fixed-seed mismatch samples of the wake bench at ss_cold, and of the regulate bench at ss_cold and 1.08 V and at ff_hot and 1.32 V; writes `doc/mismatch.md` |
 | `make layout-plot` | redraws `doc/pump_core_layout.png` |
 | `make model-records` | the model bench at the three corners, then the model's supply sweeps, load step and duty-cycled rail in Icarus; writes `doc/model_records.md` |
 | `make doc-plots` | redraws every picture in `doc/`: the wake at the three corners, the model's curves and the layout |
 | `make flow` | the kit's stock OpenROAD flow on the sequencer, under `build/flow/` |
+| `make loop-gain` | the regulator's loop gain with a behavioural pump at each corner at 1.32 V; writes `doc/loop_gain.md` |
+| `make regulation` | load and line regulation with REG high at tt, from the regulate deck; writes `doc/regulation.md` |
+| `make detector-mismatch` | the detector bench with 300 fixed-seed samples at each corner; writes `doc/detector_mismatch.md` |
 
 CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 33 minutes on 8 cores, a little over the 30 minutes aimed at, because the model bench runs three transistor simulations a corner. Both configurations gave SIGNOFF PASS, every planted fault was caught, and the one open item in `signoff/pending` is a 'tool:' row. The planted faults, each a patch that signoff applies to a copy, are:
 
@@ -101,6 +120,7 @@ CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both co
 | `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold |
 | `tests/faults/doubler_flying_cap_mistyped.patch` | one of the doubler's flying capacitors typed 3.16 um wide for 31.6 um, which moves the model's R_EQ | row function at ss_cold, where the cycle bench finds no PG within 1 us of either enable. The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
 | `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
+| `tests/faults/regulator_comp_cap_mistyped.patch` | the error amplifier's integrating capacitor typed 4.47 um wide for 44.7 um (0.3 pF for 3 pF) | row reg_overshoot |
 
 ## Repository
 
