@@ -1,6 +1,7 @@
 calboost detector: rising threshold on a slow ramp, hysteresis and step delay
 
 .include ../netlist/calboost_detector.spice
+.include ../netlist/calboost_regulator.spice
 
 * timing
 .param enable_at=0.3u
@@ -23,9 +24,8 @@ Routput vout_source VOUT 1k
 
 xdut VDD 0 VOUT VREF DETECT_ON PG VFB calboost_detector
 
-* VFB load: the regulator's input gate and its wire
-XMVFBLOAD 0 VFB 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ about the regulator's input device
-XCWFB VFB 0 cparasitic c=5f
+* VFB load: the regulator itself, off as in normal mode (REG_ON low), which holds its own VDRV at VDD
+xregulator VDD 0 VREF VFB 0 0 VDRV calboost_regulator
 
 * PG load: a minimum inverter and wire
 XMLOADN load_out PG 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u

@@ -1,5 +1,6 @@
 * calboost detector delay on a wake-shaped edge, for the real-number model
 .include ../netlist/calboost_detector.spice
+.include ../netlist/calboost_regulator.spice
 
 * The command sets the edge from the pump fit (fit_settled, fit_tau, fit_start) and the
 * rising threshold from the slow ramp (fit_threshold).
@@ -19,9 +20,8 @@ Routput vout_source VOUT 1k
 
 xdut VDD 0 VOUT VREF DETECT_ON PG VFB calboost_detector
 
-* VFB load: the regulator's input gate and its wire
-XMVFBLOAD 0 VFB 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ about the regulator's input device
-XCWFB VFB 0 cparasitic c=5f
+* VFB load: the regulator itself, off as in normal mode (REG_ON low), which holds its own VDRV at VDD
+xregulator VDD 0 VREF VFB 0 0 VDRV calboost_regulator
 
 * PG load: a minimum inverter and wire
 XMLOADN load_out PG 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u

@@ -24,8 +24,11 @@ BLOAD VOUT 0 I={iload}*min(1, max(v(vout), 0)/0.05)
 VSTEP STEP 0 PWL(0 0 2400n 0 2401n 1)
 BSTEP VOUT 0 I={10u*v(step)*min(1, max(v(vout), 0)/0.05)}
 
-* The step is held to 1 ns. Without that, ss_cold at 1.32 V stopped with timestep too small at the
-* substrate pnp of S1 (at 2.37 and 3.33 us in two versions of the regulator).
+* The step is held to 1 ns, with gmin at 1e-11 S, 100 iterations a time point and abstol at 0.1 nA.
+* ngspice stopped with timestep too small at the substrate pnp of S1 (XQ1, emitter on VDD, base on
+* the well) at ss_cold and 1.32 V without the step limit, at tt and 1.08 V with it alone, and with
+* the compensation fault at ss_cold with gmin too.
+.option gmin=1e-11 itl4=100 abstol=1e-10
 .tran 0.1n 4u 0 1n uic
 .control
 save v(en) v(pg) v(vout) v(vdd) i(vvdd) v(step) v(xdut.vdrv) v(xdut.xpump.xboost.vbst) v(xdut.xpump.fb13) v(xdut.xpump.fb2)

@@ -135,7 +135,7 @@ The regulated mode (the REG pin, clock-amplitude modulation through VDRV, calboo
    * - R20
      - A PMOS pass device alone leaves VDRV a high-impedance node whose pole falls near 0.45 MHz, within a factor of three of the crossover.
      - Serious
-     - VDRV is driven both ways by a current-mirror buffer in unity-like feedback (gain 9/8, 24 times mirror up, 4 times down), whose loop sets VDRV's pole at several megahertz whatever the drivers draw, with a 10 pF reservoir. The loop's crossover is set near 300 kHz at the corner of highest gain.
+     - VDRV is driven both ways by a current-mirror buffer in unity gain (mirrors of 24 up and 4 down), whose own loop sets VDRV's pole at several megahertz whatever the drivers draw, with a 10 pF reservoir. The outer loop's crossover is near 300 kHz at every corner at 1.32 V (291 to 320 kHz), with a phase margin of 85 to 92 degrees.
      - row reg_ringing at 1.32 V at every corner, and the loop-gain record (``make loop-gain``, doc/loop_gain.md).
    * - R21
      - Once the booster and detector are drawn, every bench simulates their extracted netlists, so the two circuit faults planted in their schematics would move no figure, and a regulator fault would go silent the same way.
@@ -175,7 +175,7 @@ The regulated mode (the REG pin, clock-amplitude modulation through VDRV, calboo
    * - R28
      - The level budget did not add up, and a pair like the detector's would take 1.5% of the 3%.
      - Minor
-     - The error amplifier's pair is 4 by 4 um, degenerated, with a 4 by 4 um mirror, for about 2 mV of offset sigma at VFB. Its gate on VFB is a pole of the loop and a load on the divider (failure note on the detector tap).
+     - The error amplifier's pair is 4 by 4 um at 0.5 uA a side, with a 4 by 4 um mirror, for about 2 mV of offset sigma at VFB. Its gate on VFB is a pole of the loop and a load on the divider (failure note on the detector tap).
      - row reg_trip_level, 30 samples at every corner (regtrip bench).
    * - R29
      - At 1.08 V and ss_cold the 12 uA load needs VCK near dropout, so ringing there shows nothing of the loop.
