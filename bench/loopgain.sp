@@ -39,7 +39,7 @@ Iload VOUT 0 {iload}
 .option rshunt=1e12
 
 .control
-* We switch off ngspice's last fallback, the transient op, which stops 10 us in, before ctrl has settled.
+* ngspice's last fallback, the transient op, is switched off: it stops 10 us in, before ctrl has settled.
 * A failed operating point then fails the run.
 optran 1 1 1 0 1u 0
 let vout_v = 0

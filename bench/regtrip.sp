@@ -56,7 +56,7 @@ Rdrivers VDRV 0 15k
 .option rshunt=1e12
 
 .control
-* We switch off ngspice's last fallback, the transient op. It would run the servo's filter for
+* ngspice's last fallback, the transient op, is switched off. It would run the servo's filter for
 * 10 us, far from settled, so a failed operating point fails the run instead.
 optran 1 1 1 0 1u 0
 let trip_dc_v = 0

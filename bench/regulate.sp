@@ -1,6 +1,9 @@
 * calboost regulate: regulated wake, settled level and a 2 to 12 uA load step
 .include ../netlist/calboost.spice
 
+* The whole deck runs to 4 us. A row that judges the wake alone sets stop_at before the step at 2.4 us.
+.param stop_at=4u
+
 * supply, clock and reference, each through a real source impedance
 VVDD VDD 0 PWL(0 0 10n {vdd})
 VCLK CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
@@ -24,12 +27,13 @@ BLOAD VOUT 0 I={iload}*min(1, max(v(vout), 0)/0.05)
 VSTEP STEP 0 PWL(0 0 2400n 0 2401n 1)
 BSTEP VOUT 0 I={10u*v(step)*min(1, max(v(vout), 0)/0.05)}
 
-* The step is held to 1 ns, with gmin at 1e-11 S, 100 iterations a time point and abstol at 0.1 nA.
-* ngspice stopped with timestep too small at the substrate pnp of S1 (XQ1, emitter on VDD, base on
-* the well) at ss_cold and 1.32 V without the step limit, at tt and 1.08 V with it alone, and with
-* the compensation fault at ss_cold with gmin too.
-.option gmin=1e-11 itl4=100 abstol=1e-10
-.tran 0.1n 4u 0 1n uic
+* The step is held to 1 ns, with gmin at 0.1 nS, 100 iterations a time point and abstol at 1 nA.
+* ngspice stops some runs of this deck with timestep too small at the substrate pnp of S1 (XQ1), and
+* no setting tried kept every run of it going: each moves the stops to other corners (failure note on
+* the regulate bench's timestep stall). python/regulate.py therefore runs the deck again with its next
+* settings when a run stops that way, and prints which attempt gave the figures.
+.option gmin=1e-10 itl4=100 abstol=1e-9
+.tran 0.1n {stop_at} 0 1n uic
 .control
 save v(en) v(pg) v(vout) v(vdd) i(vvdd) v(step) v(xdut.vdrv) v(xdut.xpump.xboost.vbst) v(xdut.xpump.fb13) v(xdut.xpump.fb2)
 + v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.xcore.g1) v(xdut.xpump.xcore.g2) v(xdut.xpump.xcore.g3)

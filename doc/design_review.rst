@@ -131,7 +131,7 @@ The regulated mode (the REG pin, clock-amplitude modulation through VDRV, calboo
      - At ff_hot and 1.32 V the pump's last full-amplitude step where VOUT passes VREG is about 0.19 V, so a regulator that acts only once VOUT has passed VREG lets it land near 3.05 V.
      - Serious
      - The loop takes over before VOUT reaches VREG, at the earlier of PG and an approach comparator that trips about 70 mV below VREF at VFB. At that moment the integrator is preset, so VDRV drops at once to 9/8 VREF (the ceiling), the buffer's pull-down and the drivers' own load take VDRV down within a period, and a zero in the compensation gives the proportional band on the rest of the approach. Taking over at PG alone left 3.03 V, because the detector's delay let two full steps through (failure note on the regulated overshoot).
-     - row reg_overshoot at 1.32 V at every corner.
+     - row reg_overshoot at 1.32 V at every corner, and reg_overshoot_wake, the same peak on the deck stopped at 1.6 us before its load step, on which the compensation fault is judged.
    * - R20
      - A PMOS pass device alone leaves VDRV a high-impedance node whose pole falls near 0.45 MHz, within a factor of three of the crossover.
      - Serious
@@ -151,7 +151,7 @@ The regulated mode (the REG pin, clock-amplitude modulation through VDRV, calboo
      - The drivers' current was taken as 2 C VCK f, which holds only in the first wake cycles, and would have sized the reservoir and power eightfold too large.
      - Minor
      - The reservoir is sized for about 1 pC a settled plate edge. The bypass carries the wake-up edges.
-     - the regulate bench's idrv_ua (about 52 uA at every corner measured so far) and row reg_supply_power.
+     - the regulate bench's idrv_ua (45 to 58 uA over the regulate runs at 1.08 and 1.32 V and every corner) and row reg_supply_power.
    * - R24
      - An enable in regulated mode would start with the regulator's bias and pass device off, and the first transfers would stall on VDRV.
      - Minor
@@ -185,7 +185,7 @@ The regulated mode (the REG pin, clock-amplitude modulation through VDRV, calboo
    * - R30
      - A compensation fault that makes the loop oscillate can leave reg_ringing with no value, which the fault check does not count, and the drawn regulator's own row could not close a loop.
      - Minor
-     - The compensation fault (``tests/faults/regulator_comp_cap_mistyped.patch``) is aimed at reg_overshoot. The regulate bench's post prints every figure it can and names a missing one, so an oscillating loop still gives a peak and a level. The regulator's own row will be the trip level on the regtrip block bench.
+     - The compensation fault (``tests/faults/regulator_comp_cap_mistyped.patch``) is aimed at reg_overshoot_wake, the peak of the regulated wake on the regulate deck stopped at 1.6 us, which gives its value in less than half the deck's time. The regulate bench prints every figure it can and names a missing one, so an oscillating loop still gives a peak and a level. The regulator's own row will be the trip level on the regtrip block bench.
      - the fault's entry in calboost.toml.
 
 Repairs after the first whole circuit
@@ -251,6 +251,6 @@ The plan's answer to a substrate loss over 10% was to switch each well to the hi
 Feedback loops and start-up
 ---------------------------
 
-calboost has no feedback amplifier, so no loop needs a phase margin. The comparator of the detector runs open loop, with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit. The detector bench shows its threshold, hysteresis and delay at every corner, and the cycle bench shows that PG crosses once per enable.
+With REG low calboost closes no analog loop. With REG high the regulator's error amplifier closes one through VDRV's buffer, the drivers and the pump's output pole, with about one clock period of sampled delay. Its loop-gain run (``make loop-gain``, doc/loop_gain.md, the regulator and divider as schematics, the pump as the model's fitted R_EQ, C_EQ and gain behind a 60 ns delay, at 1.32 V) gives phase margins of 90.4, 91.8 and 84.9 degrees at tt, ss_cold and ff_hot, with crossovers of 312, 291 and 320 kHz, and row reg_ringing judges the closed loop on a load step at every corner. VDRV's buffer closes a unity-gain loop of its own, whose pole sits at several megahertz (R20). The regulator's bias comes from a resistor switched by REG_ON, so it needs no start-up circuit. The comparator of the detector runs open loop, with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit either. The detector bench shows its threshold, hysteresis and delay at every corner, and the cycle bench shows that PG crosses once per enable.
 
 Two blocks close a loop of their own. The clock generator's non-overlap loop turns each pumping phase only once the closing window's boosted phase is back high. The wake bench prints its guards (guard_open_ns, guard_close_ns, window_ns), and the mismatch run (``make mismatch``, doc/mismatch.md) holds them against mismatch. The doubler in the booster is self-starting, from its idle precharge or, at power-up, from zero. The startup bench ramps the supply with enable high and every node at zero, and prints vbst_ready_us (VBST past 1.5 VDD) beside pgood_us.

@@ -180,7 +180,7 @@ class _Reader:
                     line.fail("nested subcircuit definitions are not supported")
                 name, ports = _subcircuit_header(line)
                 current = name
-                # ngspice keeps the first definition of a subcircuit, so we do the same.
+                # ngspice keeps the first definition of a subcircuit, and this reader does the same.
                 body = None if name in self.subcircuits else []
                 if body is not None:
                     self.subcircuits[name] = _Subcircuit(ports, body, line)

@@ -356,7 +356,7 @@ VG2 g2 0 1.8
 VG3 g3 0 2.0
 VFB13 fb13 0 {fb13}
 VFB2 fb2 0 PULSE(2.4 0 22n 0.2n 0.2n 15n 40n)
-.tran 0.5n 4u
+.tran 0.5n {stop}
 .control
 set num_threads=1
 run
@@ -389,8 +389,9 @@ EXPECTED = {
 }
 
 
-def simulate(folder, en=EN_WAVE, step=STEP_WAVE, wobble=0, fb13=FB13_WAVE, traces=TRACES):
-    (folder / "regulate.sp").write_text(DECK.format(en=en, step=step, wobble=wobble, fb13=fb13, traces=traces))
+def simulate(folder, en=EN_WAVE, step=STEP_WAVE, wobble=0, fb13=FB13_WAVE, traces=TRACES, stop="4u"):
+    (folder / "regulate.sp").write_text(DECK.format(en=en, step=step, wobble=wobble, fb13=fb13, traces=traces,
+                                                    stop=stop))
     environment = {**os.environ}
     environment.pop("SPICE_USERINIT_DIR", None)
     done = subprocess.run(["ngspice", "-b", "regulate.sp"], cwd=folder, env=environment, capture_output=True,
@@ -447,6 +448,38 @@ def test_post_without_the_step_prints_what_is_left(root, tmp_path):
     assert set(printed(done)) == {"rise_us", "pg_falls"}
     assert len(done.stderr.strip().splitlines()) == len(EXPECTED) - 2
     assert "no vout_v: the load step has no rising crossing" in done.stderr
+
+
+def test_a_wake_alone_prints_its_rise_and_peak(root, tmp_path):
+    done = run_post(root, simulate(tmp_path, stop="1.6u"), SIGNOFF_STOP_AT="1.6e-06")
+    assert done.returncode == 0, done.stderr
+    figures = printed(done)
+    assert list(figures) == ["rise_us", "peak_v"]
+    assert figures["rise_us"] == pytest.approx(EXPECTED["rise_us"], rel=1e-3)
+    assert figures["peak_v"] == pytest.approx(EXPECTED["peak_v"], rel=1e-3)
+    assert done.stderr.strip() == "regulate_post: a wake alone to 1.6 us: only rise_us, peak_v"
+
+
+def test_a_wake_alone_takes_its_peak_to_the_end(root, tmp_path):
+    # the stand-in rises to 3.0 V at 910 ns, so a wake that stops at 0.8 us peaks at its end; EN follows the spike
+    done = run_post(root, simulate(tmp_path, stop="0.8u", en="PWL(0 0 60n 0 61n 1.2)"), SIGNOFF_STOP_AT="8e-07")
+    figures = printed(done)
+    assert figures["peak_v"] == pytest.approx(0.8 / 0.91 * 3.0 + 0.01, rel=2e-3)
+
+
+def test_a_stop_after_the_step_is_the_whole_run(root, tmp_path):
+    done = run_post(root, simulate(tmp_path), SIGNOFF_STOP_AT="4e-06")
+    assert done.returncode == 0, done.stderr
+    assert list(printed(done)) == list(EXPECTED)
+
+
+@pytest.mark.parametrize("stop, reason", [("soon", "not a number"), ("-1.6e-06", "positive time"),
+                                          ("nan", "positive time"), ("2e-06", "before its stop_at")])
+def test_a_wake_alone_with_a_bad_or_unreached_stop_fails(root, tmp_path, stop, reason):
+    done = run_post(root, simulate(tmp_path, stop="1.6u"), SIGNOFF_STOP_AT=stop)
+    assert done.returncode != 0
+    assert reason in done.stderr
+    assert " = " not in done.stdout
 
 
 def test_post_with_nothing_measurable_fails(root, tmp_path):
@@ -517,3 +550,91 @@ def test_post_without_its_settings_fails(root, tmp_path, settings, reason):
     assert done.returncode != 0
     assert reason in done.stderr
     assert " = " not in done.stdout
+
+
+# The regulate command: attempts after a timestep stall
+
+import regulate  # noqa: E402
+from ngspice_run import RunError  # noqa: E402
+
+BODY = [".param stop_at=4u", "R1 a 0 1k", ".option gmin=1e-10 itl4=100 abstol=1e-9", ".tran 0.1n {stop_at} 0 1n uic",
+        ".control", "run", ".endc"]
+
+
+def test_the_first_attempt_is_the_deck_and_each_fallback_replaces_its_cards():
+    bodies = regulate.attempts(BODY)
+    assert bodies[0] == BODY
+    assert len(bodies) == 1 + len(regulate.FALLBACKS)
+    for body, (option, tran) in zip(bodies[1:], regulate.FALLBACKS):
+        assert body[2:4] == [option, tran]
+        assert body[:2] + body[4:] == BODY[:2] + BODY[4:]
+    assert len({tuple(body) for body in bodies}) == len(bodies)
+
+
+@pytest.mark.parametrize("body", [BODY[:2] + BODY[3:], BODY[:3] + BODY[4:], BODY + [".options reltol=1e-3"],
+                                  BODY + [".tran 1n 1u"]])
+def test_a_deck_without_exactly_one_option_and_tran_card_fails(body):
+    with pytest.raises(regulate.RegulateError, match="one .option card and one .tran card"):
+        regulate.attempts(body)
+
+
+def test_the_decks_stop_is_read_from_its_param_card():
+    assert regulate.deck_stop(BODY) == pytest.approx(4e-6)
+    with pytest.raises(regulate.RegulateError, match="once"):
+        regulate.deck_stop(BODY[1:])
+    with pytest.raises(regulate.RegulateError, match="once"):
+        regulate.deck_stop(BODY + [".param stop_at=2u"])
+    with pytest.raises(regulate.RegulateError, match="stop_at"):
+        regulate.deck_stop([".param stop_at=soon"] + BODY[1:])
+
+
+def fake_runs(monkeypatch, outcomes):
+    """simulate() stand-in: each attempt writes its log and fails as outcomes say (None: it finishes)."""
+    calls = []
+
+    def simulate(folder, name, guard):
+        calls.append(name)
+        text = outcomes[len(calls) - 1]
+        (folder / f"{name}.log").write_text(text or "done\n")
+        if text is not None:
+            raise RunError(f"ngspice failed: {text.strip()}")
+        return "done\n"
+
+    monkeypatch.setattr(regulate, "simulate", simulate)
+    monkeypatch.setattr(regulate, "compose", lambda title, header, netlist, body: "\n".join([title, *body]) + "\n")
+    return calls
+
+
+STALL_LOG = ("doAnalyses: TRAN:  Timestep too small; time = 3.32529e-06, timestep = 1.25e-22: trouble with "
+             "xdut.xpump.xq1\nrun simulation(s) aborted\n")
+
+
+def test_a_stalled_attempt_is_run_again_with_the_next_settings(monkeypatch, tmp_path, capsys):
+    calls = fake_runs(monkeypatch, [STALL_LOG, None, None])
+    assert regulate.run(tmp_path, "* t", "h", "n", regulate.attempts(BODY)) == 2
+    assert calls == ["regulate1", "regulate2"]
+    assert regulate.FALLBACKS[0][0] in (tmp_path / "regulate2.sp").read_text()
+    assert "attempt 1 stopped short at 3.32529e-06 s" in capsys.readouterr().err
+
+
+def test_a_run_that_stalls_in_every_attempt_fails(monkeypatch, tmp_path):
+    count = 1 + len(regulate.FALLBACKS)
+    calls = fake_runs(monkeypatch, [STALL_LOG] * count)
+    with pytest.raises(regulate.RegulateError, match="every attempt stopped short"):
+        regulate.run(tmp_path, "* t", "h", "n", regulate.attempts(BODY))
+    assert len(calls) == count
+
+
+def test_a_failure_other_than_a_stall_is_not_retried(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["Error: unknown subckt: calboost\n", None])
+    with pytest.raises(RunError, match="unknown subckt"):
+        regulate.run(tmp_path, "* t", "h", "n", regulate.attempts(BODY))
+    assert calls == ["regulate1"]
+
+
+def test_the_command_without_its_settings_fails(root, tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(root / "python" / "regulate.py"), str(root / "bench" / "regulate.sp")],
+                          cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr

@@ -16,6 +16,7 @@ The pump core (C1, C2 and the three switch cells) is drawn, and every figure of 
 | TEST | input | high hands the enable and the discharge to SEQ_ENABLE and SEQ_DISCHARGE |
 | SEQ_ENABLE | input | pump enable from the sequencer, used while TEST is high |
 | SEQ_DISCHARGE | input | discharge request from the sequencer, used while TEST is high |
+| REG | input | high selects the regulated mode: VOUT held at VREF x 25/7 = 2.857 V by lowering the pumping phases' amplitude. Low: the pump settles near 2.85 VDD, as in normal mode. May change at any time, EN high included |
 | VOUT | output | gate of the load switch |
 | PG | output | power-good, high once VOUT has passed about 2.5 V, VDD levels. Low while the pump is disabled |
 

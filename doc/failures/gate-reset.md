@@ -4,7 +4,7 @@ The first whole circuit gave S1 and S2 much less source-gate drive than S3. At t
 
 S2's auxiliary device is gated by node 1. P1 rose and P2 fell on the same edge, so node 1 came up while node 2 was still high, the auxiliary device turned off, and G2 was left about one VDD above node 2's new low level. S1's 1 um auxiliary device had about 1.5 ns between the P1 edge and the window to pull G1 down one VDD, and stopped about 0.3 to 0.7 V short.
 
-We made two changes.
+Two changes were made.
 
 - The clock generator now lets each pumping plate rise only once the other has fallen below about VDD/3, through a sense inverter and two delay inverters (P1_DOWN, P2_DOWN). In the gap node 2 falls while node 1 is still low, so S2's auxiliary device takes G2 down to node 2. The same gap on the other edge gives S1's auxiliary device more time.
 - The auxiliary devices of S1 and S2 went from 1 um to 4 um (two fingers). With only the wider S1 device, S1 rose to 1.0 V at tt, and with the gap to 1.25 V. S2 needed both the gap and the wider device. With a 1 um device and the gap alone it stayed at 0.90 V, because the first gap was only 0.4 ns long.

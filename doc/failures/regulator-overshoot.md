@@ -8,7 +8,7 @@ With REG high the pump must stop lifting VOUT near VREG = 2.857 V, and the regul
 
 **The integrator wound up on the approach.** VDRV then dropped to about 0.85 V at once, but VOUT stalled near 2.52 V for two periods and took 0.3 us more to reach VREG. All that time VFB sat below VREF, the error amplifier's output ctrl climbed from 0.786 to 0.858 V, VDRV followed to about 1.0 V, and VOUT went on to 3.117 V.
 
-We added a zero, a resistor in series with the integrating capacitor. On the approach the error amplifier's output current raises ctrl by I Rz above the capacitor's level, and that share falls away as the error closes, so VDRV comes down while VOUT is still rising. With Rz Cc at 0.3 us, longer than the last steps of the wake take, the proportional share falls faster than the integrator winds up. The first variants below were run on the regulate deck at ff_hot and 1.32 V, cut at 1.5 us and run directly in ngspice from the signoff run folder with the regulator's cell edited. The peak is the highest raw VOUT and the settled level the period average at 1 us.
+A zero was added, a resistor in series with the integrating capacitor. On the approach the error amplifier's output current raises ctrl by I Rz above the capacitor's level, and that share falls away as the error closes, so VDRV comes down while VOUT is still rising. With Rz Cc at 0.3 us, longer than the last steps of the wake take, the proportional share falls faster than the integrator winds up. The first variants below were run on the regulate deck at ff_hot and 1.32 V, cut at 1.5 us and run directly in ngspice from the signoff run folder with the regulator's cell edited. The peak is the highest raw VOUT and the settled level the period average at 1 us.
 
 | Variant (degenerated pair, 2 uA tail) | Peak | Settled at 1 us |
 |---|---|---|
@@ -27,4 +27,4 @@ Those runs hid three more faults, which the whole regulate bench at every corner
 - The preset held ctrl at VREF but not the capacitor behind the zero, which charged through the zero's resistor with a 0.3 us time constant. A few hundred ns after the enable the capacitor held only 0.51 V, so at the handover ctrl fell to 0.59 V and VDRV to 0.67 V, and VOUT sank to 2.45 V at ss_cold and 1.08 V, below PG's falling threshold. The zero's node is now held at VSS too, and the amplifier runs under the preset. The low start had also kept the overshoot down in the variants above.
 - With its output stage held off until the handover, the VDRV buffer's pull-up took tens of ns to turn on while the drivers pulled VDRV down, and PG fell once at ff_hot and 1.2 V. The buffer now runs from REG_ON, under the bypass.
 
-With the preset correct, VOUT peaked at 3.100 V at ff_hot and 1.32 V. The buffer's 24 to 4 mirrors put VDRV 80 mV above ctrl there, and the zero added about 0.1 V, so the ceiling came out near 1.0 V. The buffer's VDRV-side input device is now four times wider than its ctrl side, which puts VDRV 35 to 60 mV below ctrl, more when hot. Run as above for 1 us at ff_hot and 1.32 V, the skew gave 2.910 V with a four-times device and 2.881 V with eight times. We kept four times, because at ss_cold and 1.08 V ctrl must rise above VDRV by the skew, and the amplifier's output reaches only about 0.98 V there. In the whole regulate bench (`signoff sim signoff/calboost.toml regulate --corner CORNER`) the peak at 1.32 V is now 2.884 V at tt, 2.910 V at ff_hot and 2.881 V at ss_cold. The ss_cold run at 1.32 V needed the deck's step held to 1 ns, since it stopped twice with timestep too small at S1's substrate pnp. The same deck at the ss process, 27 C and 1.32 V, a point that no row uses, still stops that way at 1.17 us, and that is not yet understood.
+With the preset correct, VOUT peaked at 3.100 V at ff_hot and 1.32 V. The buffer's 24 to 4 mirrors put VDRV 80 mV above ctrl there, and the zero added about 0.1 V, so the ceiling came out near 1.0 V. The buffer's VDRV-side input device is now four times wider than its ctrl side, which puts VDRV 35 to 60 mV below ctrl, more when hot. Run as above for 1 us at ff_hot and 1.32 V, the skew gave 2.910 V with a four-times device and 2.881 V with eight times. Four times was kept, because at ss_cold and 1.08 V ctrl must rise above VDRV by the skew, and the amplifier's output reaches only about 0.98 V there. In the whole regulate bench (`signoff sim signoff/calboost.toml regulate --corner CORNER`) the peak at 1.32 V is now 2.884 V at tt, 2.910 V at ff_hot and 2.881 V at ss_cold. The ss_cold run at 1.32 V needed the deck's step held to 1 ns, since it stopped twice with timestep too small at S1's substrate pnp. The same deck at the ss process, 27 C and 1.32 V, a point that no row uses, stopped that way at 1.17 us. The cause of those stops, later ones at other corners, and how the bench now runs past them are in the failure note on the regulate bench's timestep stall. The ss, 27 C point has not been run again with those options.
