@@ -8,7 +8,7 @@ With the REG pin high, calboost holds VOUT at VREG = VREF x 25/7 = 2.857 V inste
 
 The pump core (C1 and C2 as one interdigitated array, the three switch cells and a substrate-tie ring) is drawn in Magic by `layout/calboost_pump_core.tcl` and simulated from its extracted netlist in every whole-circuit bench. The other blocks are hand-written schematics.
 
-A real-number SystemVerilog model of the pump and detector (`rtl/calboost_pump_model.sv`) takes its equivalent resistance, capacitance and gain at each corner from transistor runs that the model bench makes, and runs the supply sweeps, load steps and duty-cycled rail that are too long for transistors. The sequencer is checked around that model in Icarus, goes through the kit's stock OpenROAD flow, and co-simulates with the transistors in the self-test bench. doc/datasheet.md is the datasheet.
+A real-number SystemVerilog model of the pump and detector (`rtl/calboost_pump_model.sv`) takes its equivalent resistance, capacitance and gain at each corner from transistor runs that the model bench makes, and runs the supply sweeps, load steps and duty-cycled rail that are too long for transistors. With REG high its source becomes VDD + (GAIN - 1) VCK, and a first-order model of the regulator (its error amplifier's transfer function, VDRV's limits and the bypass until the handover) sets VCK. The sequencer is checked around that model in Icarus, goes through the kit's stock OpenROAD flow, and co-simulates with the transistors in the self-test bench. doc/datasheet.md is the datasheet.
 
 ```
              EN   TEST   SEQ_ENABLE  SEQ_DISCHARGE  REG
@@ -25,39 +25,39 @@ A real-number SystemVerilog model of the pump and detector (`rtl/calboost_pump_m
 
 ## Results
 
-The figures below come from `signoff run signoff/calboost.toml` and `signoff run signoff/calboost_pump_core.toml`, as CI runs them, in the bench and at the conditions named beside each. Every whole-circuit bench simulates the pump core from the netlist that Magic extracts from its layout (capacitance only), with the clock generator, booster, detector and discharge switch as schematics with estimated wire loads. The View column says which. The model row compares the real-number model with the transistors, and the logic rows come from Icarus and the stock OpenROAD flow. The run folders' cells.spice name the core "extracted by Magic" in every bench, but signoff's table for the kind-models configuration labels its rows "met on the schematic", because that configuration also holds schematic blocks.
+The figures below come from `signoff run signoff/calboost.toml` and `signoff run signoff/calboost_pump_core.toml`, as CI runs them, in the bench and at the conditions named beside each. Every whole-circuit bench simulates the pump core from the netlist that Magic extracts from its layout (capacitance only), with the clock generator, booster, detector, discharge switch and regulator as schematics with estimated wire loads. Every bench but the regulated ones ties REG low through 10 kOhm. The View column says which. The model row compares the real-number model with the transistors, and the logic rows come from Icarus and the stock OpenROAD flow. The run folders' cells.spice name the core "extracted by Magic" in every bench, but signoff's table for the kind-models configuration labels its rows "met on the schematic", because that configuration also holds schematic blocks.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | View | Run (bench, conditions) |
 |---|---|---|---|---|---|---|
-| Rise time, enable to power-good | at most 1.0 us | 0.387 us | 0.486 us | 0.326 us | extracted core | wake, each corner at 1.08 V |
-| Output minus supply at 2 uA | at least 1.6 V | 1.964 V | 1.956 V | 1.959 V | extracted core | wake, each corner at 1.08 V |
-| Supply power | at most 0.3 mW | 0.170 mW | | | extracted core | wake, tt at 1.2 V and 27 C |
-| Largest oxide voltage | at most 3.0 V | 2.575 V | 2.666 V | 2.564 V | extracted core | stress, each corner at 1.32 V, two enables |
-| Power-good threshold, mean -3 sigma to mean +3 sigma | 2.4 to 2.6 V | 2.472 to 2.540 V (range of the three corners) | | | schematic (detector alone) | detector, 30 mismatch samples a corner |
-| Self-test count error | at most 1 | 0 (count 7) | 0 (count 12) | 0 (count 5) | extracted core | selftest, each corner |
+| Rise time, enable to power-good | at most 1.0 us | 0.321 us | 0.405 us | 0.283 us | extracted core | wake, each corner at 1.08 V |
+| Output minus supply at 2 uA | at least 1.6 V | 1.963 V | 1.955 V | 1.957 V | extracted core | wake, each corner at 1.08 V |
+| Supply power | at most 0.3 mW | 0.176 mW | | | extracted core | wake, tt at 1.2 V and 27 C |
+| Largest oxide voltage | at most 3.0 V | 2.564 V | 2.657 V | 2.554 V | extracted core | stress, each corner at 1.32 V, two enables |
+| Power-good threshold, mean -3 sigma to mean +3 sigma | 2.4 to 2.6 V | 2.474 to 2.538 V | 2.475 to 2.539 V | 2.472 to 2.538 V | schematic (detector alone) | detector, 30 mismatch samples a corner |
+| Self-test count error | at most 1 | 0 (count 6) | 0 (count 10) | 0 (count 4) | extracted core | selftest, each corner |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle, each corner |
-| Supply settled to power-good | at most 1.0 us | 0.097 us | 0.390 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
-| Model rise time against transistors | at most 10% | 1.9% | 2.9% | 3.9% | model against extracted core | model, each corner at its own supply |
-| Sequencer bench failures | 0 | 0 of 374 checks | | | RTL and model in Icarus | logic |
+| Supply settled to power-good | at most 1.0 us | 0.059 us | 0.332 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
+| Model rise time against transistors | at most 10% | 5.8% | 4.7% | 2.4% | model against extracted core | model, each corner at its own supply |
+| Sequencer bench failures | 0 | 0 of 377 checks | | | RTL and model in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
 | Worst slack, slow Liberty, 5% derate | at least 0 ns | 0.389 ns | | | stock flow | flow |
 | Worst slack, fast Liberty, 5% derate | at least 0 ns | 0.135 ns | | | stock flow | flow |
-| Rise time (stretch) | at most 0.5 us | 0.387 us | 0.486 us | 0.326 us | extracted core | wake, each corner at 1.08 V |
-| Wake energy (stretch) | at most 0.4 nJ | 0.200 nJ | | | extracted core | wake, tt at 1.2 V and 27 C |
+| Rise time (stretch) | at most 0.5 us | 0.321 us | 0.405 us | 0.283 us | extracted core | wake, each corner at 1.08 V |
+| Wake energy (stretch) | at most 0.4 nJ | 0.182 nJ | | | extracted core | wake, tt at 1.2 V and 27 C |
 
 The wake bench also prints figures that no row of the specification judges. They come from the same runs. The drive of a switch is the mean source-gate voltage over each of its windows (the higher channel terminal less the gate), least over the ten settled periods.
 
 | Figure | tt, 1.08 V | tt, 1.2 V | ss_cold, 1.08 V | ff_hot, 1.08 V |
 |---|---|---|---|---|
-| VBST, settled (2 VDD would be 2.16 or 2.4 V) | 1.911 V | 2.124 V | 1.790 V | 1.908 V |
-| Charge lost to the substrate pnp, enable to PG | 2.7% | 2.9% | 1.7% | 3.5% |
-| Least source-gate drive of S1, S2, S3 | 1.30, 1.18, 1.39 V | 1.43, 1.28, 1.53 V | 1.24, 1.12, 1.30 V | 1.26, 1.13, 1.39 V |
-| Least opening guard, P1 edge to window | 1.80 ns | 1.48 ns | 2.08 ns | 1.83 ns |
-| Least closing guard, window to P1 edge | 2.47 ns | 1.83 ns | 2.87 ns | 2.10 ns |
-| Least window width | 14.9 ns | 16.0 ns | 14.0 ns | 15.3 ns |
+| VBST, settled (2 VDD would be 2.16 or 2.4 V) | 1.898 V | 2.112 V | 1.761 V | 1.897 V |
+| Charge lost to the substrate pnp, enable to PG | 3.0% | 3.2% | 1.8% | 3.8% |
+| Least source-gate drive of S1, S2, S3 | 1.34, 1.19, 1.38 V | 1.48, 1.30, 1.53 V | 1.26, 1.12, 1.28 V | 1.31, 1.15, 1.38 V |
+| Least opening guard, P1 edge to window | 2.13 ns | 1.73 ns | 2.52 ns | 2.11 ns |
+| Least closing guard, window to P1 edge | 3.11 ns | 2.29 ns | 3.54 ns | 2.66 ns |
+| Least window width | 13.8 ns | 15.2 ns | 12.8 ns | 14.4 ns |
 
-Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt and 1.2 V, and 0.71, 0.69 and 1.20 V at ss_cold (schematic core, failure note on the gate reset). With the wells held at OUT the substrate took 11.2% of the wake charge at ff_hot and 1.08 V, over the plan's 10% bound. The well resistors brought it to the figures above (failure note on the substrate loss). The startup bench prints vbst_ready_us, the time from the supply settling to VBST passing 1.5 VDD: 0 us at tt and ff_hot (VBST was past it before the supply settled) and 0.146 us at ss_cold.
+Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt and 1.2 V, and 0.71, 0.69 and 1.20 V at ss_cold (schematic core, failure note on the gate reset). With the wells held at OUT the substrate took 11.2% of the wake charge at ff_hot and 1.08 V, over the plan's 10% bound. The well resistors brought it to the figures above (failure note on the substrate loss). The startup bench prints vbst_ready_us, the time from the supply settling to VBST passing 1.5 VDD: 0 us at tt and ff_hot (VBST was past it before the supply settled) and 0.147 us at ss_cold.
 
 ![VOUT and PG waking at tt](doc/wake_tt.png)
 
@@ -77,6 +77,37 @@ With REG high the pump holds VOUT at VREG = VREF x 25/7 = 2.857 V by modulating 
 | Error amplifier | NMOS pair of 4 by 4 um at 0.5 uA a side, VFB against VREF, with a 4 by 4 um PMOS mirror. Its output ctrl carries a 3 pF integrating capacitor in series with 100 kOhm, whose zero gives the proportional band on the approach. While the loop is not in charge, ctrl and the capacitor are preset to VREF, which puts a ceiling on VDRV at the handover. |
 | VDRV buffer | A current-mirror amplifier in unity gain with mirrors of 24 up and 4 down, so VDRV is driven both ways, its pole sits at several megahertz whatever the drivers draw, and it can fall 0.3 V within a period. A 10 pF MIM reservoir carries each plate edge of about 1 pC. |
 | Window sense | The opening guard's sense inverters run from VDRV and trip at about 2/3 of the plate swing, and a level shifter hands a full VDD level to the window gates. The phase-gap sense stays on VDD. |
+
+The regulated rows are the project's own, in `signoff/calboost.toml` beside the locked ones. Their figures come from the same CI run, with the pump core extracted and the other blocks, the regulator among them, as schematics.
+
+| Row (calboost.toml) | Limit | tt | ss_cold | ff_hot | Run (bench, conditions) |
+|---|---|---|---|---|---|
+| reg_level, settled VOUT, period-averaged, 2 uA | 2.771 to 2.943 V | 2.818 V, 2.859 V | 2.792 V, 2.854 V | 2.823 V, 2.867 V | regulate, 1.08 V and 1.32 V |
+| reg_rise, enable to PG | at most 1.0 us | 0.334 us | 0.420 us | 0.308 us | regulate, 1.08 V |
+| reg_overshoot, highest VOUT from enable to the load step | at most 3.0 V | 2.884 V | 2.881 V | 2.910 V | regulate, 1.32 V |
+| reg_overshoot_wake, the same on the deck stopped at 1.6 us | at most 3.0 V | 2.884 V | 2.881 V | 2.910 V | regulate, 1.32 V, stop_at 1.6 us |
+| reg_load_step, dip of the period average after 2 to 12 uA | at most 5% | 3.30%, 2.23% | 3.52%, 2.55% | 3.08%, 2.23% | regulate, 1.08 V and 1.32 V |
+| reg_load_step_pg, PG falls after its first rise | 0 | 0, 0 | 0, 0 | 0, 0 | regulate, 1.08 V and 1.32 V |
+| reg_ringing, overshoot after the step in percent of the dip | at most 30% | 7.2% | 7.3% | 5.7% | regulate, 1.32 V |
+| reg_oxide_stress, largest oxide voltage | at most 3.0 V | 2.671 V | 2.696 V | 2.546 V | regstress, 1.32 V: regulated wake, REG low and high again while enabled, disable |
+| reg_supply_power | at most 0.3 mW | 0.274 mW | | | regulate, tt, 1.2 V, 27 C |
+| reg_trip_level, mean -3 sigma to mean +3 sigma | 2.771 to 2.943 V | 2.827 to 2.881 V | 2.812 to 2.865 V | 2.849 to 2.903 V | regtrip, 30 mismatch samples a corner (regulator and divider, schematic) |
+
+The regulate bench also prints figures that no row judges, from the same runs (1.08 V, 1.32 V):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VDRV, settled | 0.945 V, 0.828 V | 0.943 V, 0.829 V | 0.946 V, 0.833 V |
+| Drivers' mean current from VDRV | 53.4 uA, 49.1 uA | 51.3 uA, 45.1 uA | 57.5 uA, 51.8 uA |
+| Least source-gate drive of S1, S2, S3 at 1.08 V | 1.36, 1.17, 1.38 V | 1.28, 1.08, 1.28 V | 1.33, 1.15, 1.38 V |
+| Least source-gate drive of S1, S2, S3 at 1.32 V | 1.69, 1.39, 1.68 V | 1.68, 1.37, 1.66 V | 1.65, 1.40, 1.68 V |
+| Ripple of VOUT before the step | 16.6 mV, 18.6 mV | 31.6 mV, 12.1 mV | 17.8 mV, 20.3 mV |
+
+The overshoot leaves at least 90 mV to the 3.0 V limit, at ff_hot and 1.32 V. The error amplifier's open-loop gain from VFB to ctrl, loaded by the VDRV buffer, is 29.3 dB at tt and 30.9 and 27.5 to 27.7 dB over the samples at ss_cold and ff_hot (regtrip). Its 0 dB frequency moves from 1.0 to 5.8 MHz over the samples at ss_cold: above the zero at 530 kHz the gain flattens at about gm Rz, near 0 dB, so a small change of gm moves the crossing far. The loop's own crossover, with the pump in it, lies near 300 kHz (`make loop-gain`, doc/loop_gain.md: phase margins 90.4, 91.8 and 84.9 degrees and crossovers of 312, 291 and 320 kHz at tt, ss_cold and ff_hot, 1.32 V).
+
+With REG low every locked row holds. Against the CI run before the regulated mode, the rise time at 1.08 V went from 0.387, 0.486 and 0.326 us to 0.321, 0.405 and 0.283 us at tt, ss_cold and ff_hot (the detector's bottom speed-up capacitor was cut when VFB was added, which also took out a lag that the tap had before; failure note on the detector tap), and the largest oxide voltage from 2.575, 2.666 and 2.564 V to 2.564, 2.657 and 2.554 V.
+
+The regulate bench is a command bench (`python/regulate.py`): ngspice stops some runs of its deck with timestep too small at S1's substrate pnp, and which runs it stops moves with every setting, so a run that stops that way is run again from the start with the next settings, and the bench prints sim_attempt beside its figures (failure note on the regulate bench's timestep stall). In CI every run finished at its first attempt but ff_hot at 1.32 V, at its second. Load and line regulation at tt come from the same deck (`make regulation`, doc/regulation.md): VOUT is 2.818, 2.832 and 2.859 V at 1.08, 1.2 and 1.32 V, and at 1.2 V 2.832, 2.828 and 2.818 V at 2, 5 and 12 uA.
 
 ### Pump core layout
 
@@ -110,17 +141,18 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make flow` | the kit's stock OpenROAD flow on the sequencer, under `build/flow/` |
 | `make loop-gain` | the regulator's loop gain with a behavioural pump at each corner at 1.32 V; writes `doc/loop_gain.md` |
 | `make regulation` | load and line regulation with REG high at tt, from the regulate deck; writes `doc/regulation.md` |
+| `make model-regulated` | the model with REG high against the regulate bench at tt, ss_cold and ff_hot, settled level and load-step dip at 1.08 and 1.32 V; writes `doc/model_regulated.md` |
 | `make detector-mismatch` | the detector bench with 300 fixed-seed samples at each corner; writes `doc/detector_mismatch.md` |
 
-CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 33 minutes on 8 cores, a little over the 30 minutes aimed at, because the model bench runs three transistor simulations a corner. Both configurations gave SIGNOFF PASS, every planted fault was caught, and the one open item in `signoff/pending` is a 'tool:' row. The planted faults, each a patch that signoff applies to a copy, are:
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 57 minutes on 8 cores, over the 30 minutes aimed at. signoff spent 2636 s on calboost's rows, 797 s on its faults and 688 s on the pump core's configuration. Most of it is transistor time at three corners: summed over their runs, the regulate bench takes 85 CPU minutes (ten runs of up to 16 minutes, since the settled regulated pump needs steps of 0.1 ns), the model bench 43, the regulated and the normal stress benches 40 and 37, and wake, cycle, startup, selftest and detector 80 together. The regulated mode added about 24 minutes to the run before it. Both configurations gave SIGNOFF PASS and every planted fault was caught. `signoff/pending` holds a 'tool:' row and one part not built yet, the move of the circuit faults into the clock generator (design review R21). The planted faults, each a patch that signoff applies to a copy, are:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/merged_switch_wells.patch` | S2 and S3 drawn in one n-well, which shorts their well nets W2 and W3 | LVS of the rebuilt core (calboost_pump_core.toml) |
-| `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold |
-| `tests/faults/doubler_flying_cap_mistyped.patch` | one of the doubler's flying capacitors typed 3.16 um wide for 31.6 um, which moves the model's R_EQ | row function at ss_cold, where the cycle bench finds no PG within 1 us of either enable. The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
+| `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold: none of the 90 detector runs finds its falling trip, so the row has no value |
+| `tests/faults/doubler_flying_cap_mistyped.patch` | one of the doubler's flying capacitors typed 3.16 um wide for 31.6 um, which moves the model's R_EQ | row function at ss_cold, where the cycle bench counts 2 errors (no PG within 1 us of either enable). The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
 | `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
-| `tests/faults/regulator_comp_cap_mistyped.patch` | the error amplifier's integrating capacitor typed 4.47 um wide for 44.7 um (0.3 pF for 3 pF) | row reg_overshoot |
+| `tests/faults/regulator_comp_cap_mistyped.patch` | the error amplifier's integrating capacitor typed 4.47 um wide for 44.7 um (0.3 pF for 3 pF) | row reg_overshoot_wake at every corner: 3.090, 3.085 and 3.136 V at tt, ss_cold and ff_hot, 1.32 V, where the design gives 2.884, 2.881 and 2.910 V |
 
 ## Repository
 

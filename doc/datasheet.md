@@ -2,7 +2,7 @@
 
 calboost is a gate-drive charge pump for a high-side NMOS load switch on a 1.2 V rail, on IHP SG13G2. From enable it lifts the switch's gate to a 2.5 V power-good level within 1 us, so a power-management unit can duty-cycle the rail. A two-stage Dickson pump with bootstrapped PMOS switches and a clock booster reaches about 3 VDD with no load, a divider and comparator flag power-good, and a cascoded NMOS discharges the gate when the pump is disabled. A SystemVerilog sequencer can take the pump over through the TEST pin and count the clock cycles from enable to power-good.
 
-The pump core (C1, C2 and the three switch cells) is drawn, and every figure of the whole circuit below is simulated with the netlist extracted from its layout. The clock generator, booster, detector and discharge switch are schematics with estimated wire loads.
+The pump core (C1, C2 and the three switch cells) is drawn, and every figure of the whole circuit below is simulated with the netlist extracted from its layout. The clock generator, booster, detector, discharge switch and regulator are schematics with estimated wire loads. Every figure here is with REG low, as in normal mode; the regulated mode's figures are in the README's section on it.
 
 ## Pins
 
@@ -51,22 +51,22 @@ The whole-circuit figures come from the CI run of `signoff run signoff/calboost.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| Rise time, enable to power-good, VDD 1.08 V | at most 1.0 us | 0.387 us | 0.486 us | 0.326 us | extracted core | wake |
-| Output minus supply at 2 uA, VDD 1.08 V | at least 1.6 V | 1.964 V | 1.956 V | 1.959 V | extracted core | wake |
-| Supply power, 1.2 V, 27 C | at most 0.3 mW | 0.170 mW | | | extracted core | wake |
-| Largest oxide voltage, 1.32 V | at most 3.0 V | 2.575 V | 2.666 V | 2.564 V | extracted core | stress, two enables |
-| Power-good threshold, mean minus and plus 3 sigma | 2.4 to 2.6 V | 2.472 to 2.540 V over the three corners | | | schematic | detector, 30 mismatch samples a corner |
-| Self-test count error | at most 1 cycle | 0 (count 7) | 0 (count 12) | 0 (count 5) | extracted core | selftest |
+| Rise time, enable to power-good, VDD 1.08 V | at most 1.0 us | 0.321 us | 0.405 us | 0.283 us | extracted core | wake |
+| Output minus supply at 2 uA, VDD 1.08 V | at least 1.6 V | 1.963 V | 1.955 V | 1.957 V | extracted core | wake |
+| Supply power, 1.2 V, 27 C | at most 0.3 mW | 0.176 mW | | | extracted core | wake |
+| Largest oxide voltage, 1.32 V | at most 3.0 V | 2.564 V | 2.657 V | 2.554 V | extracted core | stress, two enables |
+| Power-good threshold, mean minus and plus 3 sigma | 2.4 to 2.6 V | 2.474 to 2.538 V | 2.475 to 2.539 V | 2.472 to 2.538 V | schematic | detector, 30 mismatch samples a corner |
+| Self-test count error | at most 1 cycle | 0 (count 6) | 0 (count 10) | 0 (count 4) | extracted core | selftest |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle |
-| Supply settled to power-good | at most 1.0 us | 0.097 us | 0.390 us | 0 us | extracted core | startup |
-| Model rise time against the transistors | at most 10% | 1.9% | 2.9% | 3.9% | model and extracted core | model |
-| Sequencer bench failures | 0 | 0 of 374 checks | | | RTL in Icarus | logic |
+| Supply settled to power-good | at most 1.0 us | 0.059 us | 0.332 us | 0 us | extracted core | startup |
+| Model rise time against the transistors | at most 10% | 5.8% | 4.7% | 2.4% | model and extracted core | model |
+| Sequencer bench failures | 0 | 0 of 377 checks | | | RTL in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
 | Worst slack, slow Liberty, 5% derate | at least 0 ns | 0.389 ns | | | stock flow | flow |
 | Worst slack, fast Liberty, 5% derate | at least 0 ns | 0.135 ns | | | stock flow | flow |
-| Rise time (stretch) | at most 0.5 us | 0.387 us | 0.486 us | 0.326 us | extracted core | wake |
-| Wake energy, 1.2 V, 27 C (stretch) | at most 0.4 nJ | 0.200 nJ | | | extracted core | wake |
+| Rise time (stretch) | at most 0.5 us | 0.321 us | 0.405 us | 0.283 us | extracted core | wake |
+| Wake energy, 1.2 V, 27 C (stretch) | at most 0.4 nJ | 0.182 nJ | | | extracted core | wake |
 
 The pump core measures 148.9 by 126.0 um (18,769 um2). The kit's DRC finds no error on it and LVS matches it uniquely with the schematic (`signoff run signoff/calboost_pump_core.toml`).
 
@@ -139,7 +139,7 @@ pass is 1 when the count lies within window_low to window_high inclusive. A coun
 
 The last of these stays open in `signoff/pending` as a 'tool:' item.
 
-- VBST at ss_cold settles at 1.79 V, 83% of 2 VDD, where the plan expected near 2 VDD. No row judges it, and the rise time still meets its stretch row, with little to spare: 0.486 us against 0.5 us at ss_cold and 1.08 V, and 0.492 us in the slowest of the ten mismatch samples (doc/mismatch.md).
+- VBST at ss_cold settles at 1.761 V, 82% of 2 VDD, where the plan expected near 2 VDD. No row judges it, and the rise time meets its stretch row with 95 ns to spare: 0.405 us against 0.5 us at ss_cold and 1.08 V, and 0.413 us in the slowest of the ten mismatch samples (doc/mismatch.md).
 - The kit's KLayout deck passes two rules that it should flag (wide Metal5 spacing and LU.b), so `layout/rule_check.py` stands in for both on the core.
 
 Note also that the doubler degrades steeply once its flying capacitors shrink, because nothing holds VBST at VDD while the pump is enabled. In wake runs at ss_cold and 1.08 V on patched copies (`signoff sim signoff/calboost.toml wake --corner ss_cold --at vdd=1.08`), both capacitors at 43% of their area gave VBST 1.29 V and a rise time of 0.65 us, one of them at 10% left VBST near VDD and VOUT at 2.40 V after 3 us, so PG never rose, and both at 18.5% let VBST fall to 0.94 V. The planted fault of the doubler is the second of these, and the cycle bench catches it at ss_cold.
