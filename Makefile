@@ -184,3 +184,25 @@ regulation: setup layout
 	$(PYTHON) python/run_record.py --target regulation --to doc/regulation.md \
 		--run $(REGULATION_OUT)/tt "$(REGULATION_SIM)" || status=1; \
 	exit $$status
+
+# Outside CI: the model with REG high against the regulate bench's transistors, at each corner's fitted
+# parameters. The model runs are those of model-records, and the regulate runs are one sim a corner.
+REGULATE_OUT := build/model_regulated
+REGULATE_SIM = signoff sim $(CONFIG) regulate --corner $(corner) -j $(SIM_CORES) --out $(REGULATE_OUT)/$(corner)
+
+.PHONY: model-regulated
+
+# The record is written even when a run fails, and the target then fails.
+model-regulated: SHELL := /bin/bash
+model-regulated: .SHELLFLAGS := -o pipefail -c
+
+model-regulated: setup layout
+	mkdir -p $(MODEL_OUT) $(REGULATE_OUT)
+	status=0; \
+	$(foreach corner,$(DOC_CORNERS),$(MODEL_SIM) 2>&1 | tee $(MODEL_OUT)/$(corner).log || status=1;) \
+	$(foreach corner,$(DOC_CORNERS),$(REGULATE_SIM) 2>&1 | tee $(REGULATE_OUT)/$(corner).log || status=1;) \
+	$(PYTHON) python/model_regulated.py --to doc/model_regulated.md --out $(REGULATE_OUT)/icarus \
+		$(foreach corner,$(DOC_CORNERS),--model $(corner) $(MODEL_OUT)/$(corner) "$(MODEL_SIM)" \
+		--regulate $(corner) $(REGULATE_OUT)/$(corner) "$(REGULATE_SIM)") \
+		|| status=1; \
+	exit $$status

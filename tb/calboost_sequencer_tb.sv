@@ -58,6 +58,14 @@ module calboost_sequencer_tb;
     localparam int AFTER_DONE_WATCH = 40;
     localparam int BENCH_BOUND = 20000;
 
+    // regulated wake, bounds of the regulated mode's rows
+    localparam int WAKE_CLOCKS = 125;
+    localparam int DISCHARGE_WATCH = 40;
+    localparam int SETTLED_NS = 400;
+    localparam real REG_LOW = 2.771;
+    localparam real REG_HIGH = 2.943;
+    localparam real REG_PEAK = 3.0;
+
     logic clk = 1'b0;
     logic rst_n;
     logic test = 1'b0;
@@ -83,6 +91,8 @@ module calboost_sequencer_tb;
     logic pg_direct = 1'b0;
     logic [CORNERS-1:0] model_pg;
     real model_vout [CORNERS];
+    bit regulated = 1'b0;
+    real regulated_peak = 0.0;
 
     for (genvar corner = 0; corner < CORNERS; corner++) begin : model
         real vdd = corner_value(corner, VDD);
@@ -100,10 +110,14 @@ module calboost_sequencer_tb;
             .T_PG(corner_value(corner, T_PG))
         ) pump (
             .vdd(vdd), .i_load(i_load), .en(en), .test(test), .seq_enable(seq_enable && driven),
-            .seq_discharge(seq_discharge || !driven), .vout(vout), .pg(model_pg[corner])
+            .seq_discharge(seq_discharge || !driven), .reg_pin(regulated && driven), .vout(vout),
+            .pg(model_pg[corner])
         );
 
-        always @(vout) model_vout[corner] = vout;
+        always @(vout) begin
+            model_vout[corner] = vout;
+            if (regulated && driven && vout > regulated_peak) regulated_peak = vout;
+        end
     end
 
     assign pg = pg_from_model ? model_pg[selected] : pg_direct;
@@ -459,6 +473,41 @@ module calboost_sequencer_tb;
         check(name, slips == 0, $sformatf("%0d clocks out of the finished state after the word", slips));
     endtask
 
+    // With TEST low EN drives the pumps directly, so the tt model wakes with REG high as a PMU would wake
+    // it, and the sequencer stays idle. The last run leaves VOUT discharging, so the wake waits for it.
+    task automatic regulated_wake();
+        string name = "regulated wake";
+        bit rose = 1'b0;
+        real settled = 0.0;
+
+        new_plan();
+        test = 1'b0;
+        repeat (DISCHARGE_WATCH) @(negedge clk);
+        regulated = 1'b1;
+        regulated_peak = 0.0;
+        en = 1'b1;
+        repeat (WAKE_CLOCKS - SETTLED_NS / int'(PERIOD)) begin
+            @(negedge clk);
+            if (pg === 1'b1) rose = 1'b1;
+        end
+        repeat (SETTLED_NS) begin
+            #1;
+            settled += model_vout[TT] / SETTLED_NS;
+            if (pg === 1'b1) rose = 1'b1;
+        end
+        check(name, rose, $sformatf("PG did not rise within %0d clocks of EN", WAKE_CLOCKS));
+        check(name, settled >= REG_LOW && settled <= REG_HIGH,
+              $sformatf("VOUT settled at %.4f V, outside %.3f to %.3f V", settled, REG_LOW, REG_HIGH));
+        check(name, regulated_peak <= REG_PEAK, $sformatf("VOUT reached %.4f V, above %.1f V", regulated_peak, REG_PEAK));
+
+        @(negedge clk);
+        en = 1'b0;
+        repeat (DISCHARGE_WATCH) @(negedge clk);
+        regulated = 1'b0;
+        test = 1'b1;
+        repeat (SETTLE_BOUND) @(negedge clk);
+    endtask
+
     task automatic finish();
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
@@ -494,6 +543,8 @@ module calboost_sequencer_tb;
         direct("window low above high, count 5", 5.5 * PERIOD, 5, 20, 5);
         direct("window low above high, count 12", 12.5 * PERIOD, 12, 20, 5);
         direct("window low above high, count 20", 20.5 * PERIOD, 20, 20, 5);
+
+        regulated_wake();
 
         finish();
     end

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from model_records import (Corner, RecordError, failures, main, model_run_failures, read_cycles, read_load_step,
-                           read_parameters, read_supply, run_scenario)
+from model_records import (Corner, RecordError, bench_command, failures, main, model_run_failures, read_cycles,
+                           read_load_step, read_load_steps, read_parameters, read_supply, regulated_failures,
+                           run_scenario)
 
 PARAMETERS = {"GAIN": 2.897, "R_EQ": 10961.2, "C_EQ": 5.66e-12, "C_LOAD": 1e-11, "R_DIVIDER": 2073442.7,
               "R_DISCHARGE": 12344.7, "T_START": -1.066e-08, "PG_RISE": 2.505, "PG_FALL": 2.4436, "T_PG": 2.087e-08}
@@ -145,3 +146,114 @@ def test_supply_scenario_in_icarus(tmp_path):
     supply = read_supply(tmp_path / "supply.csv", rows)
     assert all(row["rise_us"] is not None and 0.1 < row["rise_us"] < 1.0 for row in supply)
     assert supply[-1]["over"] > supply[0]["over"] > 1.6
+
+
+# regulated mode
+
+REG_SUPPLY = "vdd_v,rise_us,vout_v,vout_over_vdd_v,peak_v,vdrv_v\n" + "".join(
+    f"{1.08 + 0.02 * point:.4f},{0.35 - 0.008 * point:.6g},{2.82 + 0.002 * point:.6g},"
+    f"{2.82 + 0.002 * point - 1.08 - 0.02 * point:.6g},{2.83 + 0.002 * point:.6g},{0.96 - 0.01 * point:.6g}\n"
+    for point in range(13))
+
+STEPS_TRACE = "time_ns,i_load_ua,vout_v,vdrv_v,pg\n" + "".join(
+    f"{0.5 + 20 * tick:.1f},{12 if 2500 <= tick < 5000 else 2},{2.78 if 2500 <= tick < 5000 else 2.84},0.9,"
+    f"{int(tick > 20)}\n" for tick in range(7500))
+
+STEPS = "rise_us,vout_before_v,least_vout_v,vout_loaded_v,most_vout_after_v,vout_after_v,peak_v,pg_falls\n" \
+        "0.2927,2.84,2.769,2.83,2.886,2.84,2.886,0\n"
+
+REG_CYCLES = "cycle,rise_us,rose_within_1us,fall_ns,fell_within_100ns,pg_falls_on,vout_next_enable_v,peak_v,vout_at_disable_v\n" \
+             "0,0.2927,1,0,1,0,1.7e-06,2.833,2.833\n" \
+             "1,0.2927,1,0,1,0,1.7e-06,3.05,2.833\n"
+
+
+def test_regulated_csv_files(tmp_path):
+    (tmp_path / "supply.csv").write_text(REG_SUPPLY)
+    (tmp_path / "load_steps.csv").write_text(STEPS_TRACE)
+    (tmp_path / "load_steps_summary.csv").write_text(STEPS)
+    (tmp_path / "duty_cycle.csv").write_text(REG_CYCLES)
+
+    supply = read_supply(tmp_path / "supply.csv", 13, regulated=True)
+    assert supply[0]["peak"] == 2.83 and supply[-1]["vdrv"] == pytest.approx(0.84)
+    steps = read_load_steps(tmp_path / "load_steps.csv", tmp_path / "load_steps_summary.csv", 7500)
+    assert steps["dip_pct"] == pytest.approx(100 * (2.84 - 2.769) / 2.84)
+    assert steps["peak_load_ua"] == 12 and steps["pg_falls"] == 0
+    cycles = read_cycles(tmp_path / "duty_cycle.csv", 2, regulated=True)
+    assert [row["peak"] for row in cycles] == [2.833, 3.05]
+
+
+def test_regulated_csv_files_garbled(tmp_path):
+    (tmp_path / "supply.csv").write_text(SUPPLY)
+    with pytest.raises(RecordError, match="does not start with the header"):
+        read_supply(tmp_path / "supply.csv", 13, regulated=True)
+    (tmp_path / "load_steps.csv").write_text("\n".join(STEPS_TRACE.splitlines()[:5001]) + "\n")
+    (tmp_path / "load_steps_summary.csv").write_text(STEPS)
+    with pytest.raises(RecordError, match="less than 150 us"):
+        read_load_steps(tmp_path / "load_steps.csv", tmp_path / "load_steps_summary.csv")
+    (tmp_path / "load_steps.csv").write_text(STEPS_TRACE)
+    (tmp_path / "load_steps_summary.csv").write_text(STEPS.replace(",2.84,2.769,", ",0,2.769,"))
+    with pytest.raises(RecordError, match="a dip can't be a fraction of it"):
+        read_load_steps(tmp_path / "load_steps.csv", tmp_path / "load_steps_summary.csv")
+    (tmp_path / "load_steps_summary.csv").write_text(STEPS.replace("2.886,0\n", "2.886,none\n"))
+    with pytest.raises(RecordError, match="'none' is not a number"):
+        read_load_steps(tmp_path / "load_steps.csv", tmp_path / "load_steps_summary.csv")
+    (tmp_path / "duty_cycle.csv").write_text(REG_CYCLES.replace(",3.05,", ",inf,"))
+    with pytest.raises(RecordError, match="not finite"):
+        read_cycles(tmp_path / "duty_cycle.csv", regulated=True)
+
+
+def test_regulated_failures_listed():
+    corner = Corner(parameter_file=Path("p.json"), command="c", name="tt", vdd=1.2)
+    corner.reg_supply = [{"vdd": 1.08, "rise_us": 1.2, "vout": 2.75, "over": 1.67, "peak": 2.76, "vdrv": 1.08},
+                         {"vdd": 1.32, "rise_us": 0.26, "vout": 2.84, "over": 1.52, "peak": 3.1, "vdrv": 0.84}]
+    corner.reg_steps = {"rise_us": 0.29, "pg_falls": 1, "vout_before_v": 2.84, "vout_after_v": 2.95, "dip_pct": 5.5,
+                        "peak_v": 2.96}
+    corner.reg_cycles = [
+        {"cycle": 0, "rise_us": 0.29, "rose": True, "fall_ns": 0.0, "fell": True, "pg_falls_on": 0, "vout_next": 0.0,
+         "peak": 3.01, "vout_at_disable": 2.83}]
+    found = regulated_failures(corner)
+    assert found == [
+        "tt, regulated supply sweep, VDD 1.08 V: rise 1.2 us, over 1 us",
+        "tt, regulated supply sweep, VDD 1.08 V: settled VOUT 2.75 V, outside 2.771 to 2.943 V",
+        "tt, regulated supply sweep, VDD 1.32 V: VOUT reached 3.1 V, over 3.0 V",
+        "tt, regulated load steps: PG fell 1 times after it first rose",
+        "tt, regulated load steps: VOUT at 2 uA after the steps 2.95 V, outside 2.771 to 2.943 V",
+        "tt, regulated load steps: VOUT dipped 5.5% below its level before the step, over 5%",
+        "tt, regulated duty-cycled rail, cycle 0: VOUT reached 3.01 V, over 3.0 V"]
+    assert failures(Corner(parameter_file=Path("p.json"), command="c", name="tt", supply=[],
+                           load={"rise_us": 0.3, "pg_falls": 0})) == []
+    corner.reg_error = "iverilog is not installed"
+    assert regulated_failures(corner) == ["tt: no regulated record: iverilog is not installed"]
+
+
+def test_regulator_parameters_per_corner(tmp_path):
+    corner = Corner(parameter_file=parameter_file(tmp_path), command="c")
+    corner.name, corner.vdd, corner.i_load, corner.parameters = read_parameters(corner.parameter_file)
+    normal = bench_command(corner, "supply", tmp_path / "supply.vvp")
+    assert not any(".REG=" in word or ".EA_GM=" in word for word in normal)
+    regulated = bench_command(corner, "supply", tmp_path / "supply.vvp", regulated=True, vdd=1.32)
+    assert "-Pcalboost_model_records.REG=1" in regulated and "-Pcalboost_model_records.VDD=1.32" in regulated
+    assert "-Pcalboost_model_records.EA_GM=1.07e-05" in regulated
+    corner.name = "ss_hot"
+    with pytest.raises(RecordError, match="no regulator parameters for corner ss_hot"):
+        bench_command(corner, "supply", tmp_path / "supply.vvp", regulated=True)
+
+
+def test_regulated_scenarios_in_icarus(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed"
+    corner = Corner(parameter_file=parameter_file(tmp_path), command="c")
+    corner.name, corner.vdd, corner.i_load, corner.parameters = read_parameters(corner.parameter_file)
+
+    rows = run_scenario(corner, "supply", tmp_path, regulated=True)
+    supply = read_supply(tmp_path / "supply.csv", rows, regulated=True)
+    assert all(row["rise_us"] is not None and row["rise_us"] < 1.0 for row in supply)
+    assert all(2.771 <= row["vout"] <= 2.943 and row["peak"] < 3.0 for row in supply)
+    assert all(0 < row["vdrv"] < row["vdd"] for row in supply)
+    assert supply[0]["vdrv"] > supply[-1]["vdrv"]
+
+    rows = run_scenario(corner, "load_steps", tmp_path, regulated=True)
+    steps = read_load_steps(tmp_path / "load_steps.csv", tmp_path / "load_steps_summary.csv", rows)
+    assert steps["peak_load_ua"] == pytest.approx(12)
+    assert 0 < steps["dip_pct"] < 5 and steps["pg_falls"] == 0
+    assert steps["vout_after_v"] == pytest.approx(steps["vout_before_v"], abs=1e-3)
+    assert steps["vout_loaded_v"] < steps["vout_before_v"]
