@@ -146,7 +146,7 @@ The regulated mode (the REG pin, clock-amplitude modulation through VDRV, calboo
      - Regulated benches of 8 us at every corner and supply, a regulated stress run, a whole-circuit mismatch run and a regulated model fit would double or triple CI's time.
      - Serious
      - One regulate deck of 4 us, run at 1.08 and 1.32 V at every corner and at tt and 1.2 V for power, one regulated stress run a corner, the trip level's mismatch on a block bench (regtrip), and the regulated model and whole-circuit mismatch as make targets outside CI.
-     - CI's time, reported in the README: 57 minutes on 8 cores in the last run on a clean clone, the regulate bench the largest share.
+     - CI's time, reported in the README: 105 minutes on 8 cores in the last run on a clean clone and 57 minutes in the run before it, the regulate bench the largest share.
    * - R23
      - The drivers' current was taken as 2 C VCK f, which holds only in the first wake cycles, and would have sized the reservoir and power eightfold too large.
      - Minor

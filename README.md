@@ -63,7 +63,7 @@ Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt a
 
 The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C, with the extracted core (`make doc-plots`). doc/datasheet.md has the curves at every corner, the model's curves, the pins and the self-test protocol for a designer who places calboost.
 
-Outside CI, `make crossings` ran each block's shortest bench at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and every row held (rise time 0.33 to 0.44 us, output over supply at least 1.932 V, no cycle errors, threshold 2.503 to 2.506 V without mismatch). Its stress run at ss, -40 C, 1.32 V with the high MIM corner gave 2.603 V. `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.476 to 0.492 us, window at least 13.8 ns, guards at least 2.0 ns, and switch drives at least 1.22, 1.10 and 1.28 V. doc/crossings.md and doc/mismatch.md hold every figure with its command.
+Outside CI, `make crossings` runs each block's shortest bench, the regulate bench among them, at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner. Its last run finished at ss_hot and ff_hot_low, and every normal-mode row held there (rise time 0.394 and 0.283 us, output over supply at least 1.935 V, no cycle errors, threshold 2.503 to 2.504 V without mismatch). With REG high at ss_hot the level was 2.798 and 2.858 V at 1.08 and 1.32 V, the overshoot 2.877 V, the dip 4.78% and 2.92% and the ringing 9.8%, and at ff_hot_low 2.823 V at 1.08 V and an overshoot of 2.910 V on the wake alone. Two figures of that run stand out. At ss_hot and 1.08 V the output sat at 2.684 V after the step to 12 uA, below the level band, because the regulator is near its dropout there (PG stayed high). And the regulated supply power at the ff process, 27 C and 1.2 V was 0.326 mW, over the 0.3 mW that row reg_supply_power holds at tt (0.274 mW), and 0.310 mW at ss_hot and 1.32 V. That row, like the specification's supply power, is judged at tt only. The run's regulate point at ff_hot_low and 1.32 V, its runs at the passive corners and its stress crossing were stopped by the bench's 40-minute hang guard, or stopped unfinished, while 19 simulations shared the 8 cores, so they are not in the record.The passive corners and the stress crossing were last run before the regulated mode, when every row held (stress at ss_passive 2.603 V). `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.402 to 0.413 us, window at least 12.5 ns, guards at least 2.5 ns, switch drives at least 1.25, 1.10 and 1.27 V, and VBST 1.757 to 1.769 V. Its ten-sample regulate runs, at ss_cold and 1.08 V and at ff_hot and 1.32 V, were stopped unfinished too, and a second start of the ss_cold one was stopped before its end, so the regulated mode has no mismatch record yet. doc/crossings.md and doc/mismatch.md hold every figure with its command, failures too.
 
 ### Regulated mode
 
@@ -144,7 +144,7 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make model-regulated` | the model with REG high against the regulate bench at tt, ss_cold and ff_hot, settled level and load-step dip at 1.08 and 1.32 V; writes `doc/model_regulated.md` |
 | `make detector-mismatch` | the detector bench with 300 fixed-seed samples at each corner; writes `doc/detector_mismatch.md` |
 
-CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 57 minutes on 8 cores, over the 30 minutes aimed at. signoff spent 2636 s on calboost's rows, 797 s on its faults and 688 s on the pump core's configuration. Most of it is transistor time at three corners: summed over their runs, the regulate bench takes 85 CPU minutes (ten runs of up to 16 minutes, since the settled regulated pump needs steps of 0.1 ns), the model bench 43, the regulated and the normal stress benches 40 and 37, and wake, cycle, startup, selftest and detector 80 together. The regulated mode added about 24 minutes to the run before it. Both configurations gave SIGNOFF PASS and every planted fault was caught. `signoff/pending` holds a 'tool:' row and one part not built yet, the move of the circuit faults into the clock generator (design review R21). The planted faults, each a patch that signoff applies to a copy, are:
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 105 minutes on 8 cores, far over the 30 minutes aimed at. signoff spent 5040 s on calboost's rows, 1234 s on its faults and 1360 s on the pump core's configuration. Summed over their runs, the regulate bench took 158 CPU minutes (ten runs of up to 28 minutes, the run at ff_hot and 1.32 V twice, after a timestep stall), the model bench 88, wake 81, the normal and regulated stress benches 73 and 71, cycle 36, startup 29, selftest 24, detector 23, regtrip 15 and idle 14. The run before it, on the regulated mode without the idle bench and the model's regulated loop, took 57 minutes, with 2636 s on calboost's rows. The same benches took about twice as long per run this time, and we have not found why. Before the regulated mode, CI took 33 minutes. Both configurations gave SIGNOFF PASS and every planted fault was caught. `signoff/pending` holds a 'tool:' row, the move of the circuit faults into the clock generator (design review R21), which is not built yet, and the regulated crossing and mismatch records, which were not run to the end. The planted faults, each a patch that signoff applies to a copy, are:
 
 | Fault | Slip | Caught by |
 |---|---|---|

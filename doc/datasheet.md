@@ -2,7 +2,7 @@
 
 calboost is a gate-drive charge pump for a high-side NMOS load switch on a 1.2 V rail, on IHP SG13G2. From enable it lifts the switch's gate to a 2.5 V power-good level within 1 us, so a power-management unit can duty-cycle the rail. A two-stage Dickson pump with bootstrapped PMOS switches and a clock booster reaches about 3 VDD with no load, a divider and comparator flag power-good, and a cascoded NMOS discharges the gate when the pump is disabled. A SystemVerilog sequencer can take the pump over through the TEST pin and count the clock cycles from enable to power-good.
 
-The pump core (C1, C2 and the three switch cells) is drawn, and every figure of the whole circuit below is simulated with the netlist extracted from its layout. The clock generator, booster, detector, discharge switch and regulator are schematics with estimated wire loads. Every figure here is with REG low, as in normal mode; the regulated mode's figures are in the README's section on it.
+The pump core (C1, C2 and the three switch cells) is drawn, and every figure of the whole circuit below is simulated with the netlist extracted from its layout. The clock generator, booster, detector, discharge switch and regulator are schematics with estimated wire loads. The results below are with REG low, as in normal mode. The regulated mode has its own section.
 
 ## Pins
 
@@ -67,8 +67,44 @@ The whole-circuit figures come from the CI run of `signoff run signoff/calboost.
 | Worst slack, fast Liberty, 5% derate | at least 0 ns | 0.135 ns | | | stock flow | flow |
 | Rise time (stretch) | at most 0.5 us | 0.321 us | 0.405 us | 0.283 us | extracted core | wake |
 | Wake energy, 1.2 V, 27 C (stretch) | at most 0.4 nJ | 0.182 nJ | | | extracted core | wake |
+| Idle supply current, EN low, clock running (no bound) | | 1.51 uA | 0.66 uA | 16.0 uA | extracted core | idle |
+| Idle supply current, EN low, clock stopped (no bound) | | 0.31 uA | 0.020 uA | 15.7 uA | extracted core | idle |
+
+The idle bench holds EN low at each corner's own supply, runs the clock for 2 us and then stops it low for 2 us, and averages the supply current over the last microsecond of each stretch. It takes the current from a transient, since a failed operating point would leave the latches metastable. At ff_hot nearly all of the 16 uA is leakage at 125 C, because stopping the clock removes only 0.3 uA of it.
 
 The pump core measures 148.9 by 126.0 um (18,769 um2). The kit's DRC finds no error on it and LVS matches it uniquely with the schematic (`signoff run signoff/calboost_pump_core.toml`).
+
+## Regulated mode
+
+With REG high, the pump holds VOUT at VREG = VREF x 25/7 = 2.857 V. The regulator compares the detector's divider node 7 of its 25 units above VSS with VREF and sets VDRV, the supply of the plate drivers' last stage, so the plates swing from 0 to VDRV instead of 0 to VDD (*High-Performance Integrated Charge Pumps*, section 2.7.2). A wake starts at full amplitude, as in normal mode, and the loop takes over about 0.25 V below VREG or at PG, whichever comes first. REG may change at any time.
+
+The figures come from the same CI run as the results above (regulate, regstress and regtrip benches), with the pump core extracted and the regulator as a schematic, except where another run is named. Minimum and maximum are over tt, ss_cold and ff_hot at the supplies named, and typical is tt.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Output level | 2 uA, 1.08 and 1.32 V | 2.792 | 2.818, 2.859 | 2.867 | V | regulate |
+| Trip level, mean -3 sigma to mean +3 sigma | divider and regulator alone, 30 mismatch samples | 2.812 | 2.827 to 2.881 | 2.903 | V | regtrip |
+| Enable to power-good | 1.08 V | 0.308 | 0.334 | 0.420 | us | regulate |
+| Highest VOUT, enable to load step | 1.32 V | 2.881 | 2.884 | 2.910 | V | regulate |
+| Load-step dip, 2 to 12 uA | 1.08 and 1.32 V | 2.23 | 3.30, 2.23 | 3.52 | % | regulate |
+| Overshoot after the step, of the dip | 1.32 V | 5.7 | 7.2 | 7.3 | % | regulate |
+| Level after the step, 12 uA | 1.08 V | 2.714 | 2.762 | 2.777 | V | regulate |
+| Loop phase margin | 1.32 V, behavioural pump | 84.9 | 90.4 | 91.8 | degrees | `make loop-gain` |
+| Loop crossover | 1.32 V, behavioural pump | 291 | 312 | 320 | kHz | `make loop-gain` |
+| VDRV, settled | 1.08 and 1.32 V | 0.828 | 0.945, 0.828 | 0.946 | V | regulate |
+| Supply power | 1.2 V, 27 C, 2 uA | | 0.274 | | mW | regulate |
+| Supply power, unjudged | 1.32 V, 2 uA | 0.297 | 0.325 | 0.444 | mW | regulate |
+| Largest oxide voltage | 1.32 V, wake, REG low and high again, disable | 2.546 | 2.671 | 2.696 | V | regstress |
+| Line regulation | tt, 2 uA, 1.08 to 1.32 V | | 0.17 | | V/V | `make regulation` |
+| Load regulation | tt, 1.2 V, 2 to 12 uA | | 1.3 | | mV/uA | `make regulation` |
+
+At tt the level is 2.818, 2.832 and 2.859 V at 1.08, 1.2 and 1.32 V, and at 1.2 V it is 2.832, 2.828 and 2.818 V at 2, 5 and 12 uA (doc/regulation.md). The error amplifier's finite gain of about 30 accounts for 15 mV of the 41 mV between 1.08 and 1.32 V: VDRV must fall by 0.12 V, which takes about 4 mV more error at VFB. We expect the rest to come from the amplifier's simple mirror load, whose systematic offset moves with VDD. No run has separated the two.
+
+### Limits of the mode
+
+At 1.08 V the regulator works near its dropout, because the plates need about 0.95 V of a 1.08 V supply. With 12 uA the output leaves the level band: after the 2 to 12 uA step it settles at 2.714 to 2.777 V at 1.08 V over the three corners, while PG stays high throughout (row reg_load_step_pg, every corner). At ss and 125 C (the crossing run, doc/crossings.md) it settled at 2.684 V. A load above 2 uA at the low supply should therefore be expected to pull VOUT below the band, toward the unregulated level less I R_EQ.
+
+When REG rises with the pump settled at its unregulated level (3.7 V at 1.32 V), the loop takes over at once, because VOUT is already past the approach trip, and VDRV falls until VOUT comes down to VREG with the pump's time constant. When REG falls, the bypass restores full amplitude and VOUT rises to its unregulated level. The regstress bench runs both edges while enabled at 1.32 V and judges the oxide voltages through them. No row judges PG through a REG change yet.
 
 ## Main curves
 

@@ -8,26 +8,26 @@ Each run below is one `signoff sim` command, its out folder and its output besid
 
 ## build/mismatch/wake_ss_cold
 
-`signoff sim bench/mismatch.toml wake --corner ss_cold --samples 10 -j 2 --out build/mismatch/wake_ss_cold`
+`signoff sim bench/mismatch.toml wake --corner ss_cold --samples 10 -j 4 --out build/mismatch/wake_ss_cold`
 
-Netlists, as signoff sim printed them: Schematic of calboost_clockgen, calboost_detector, calboost_discharge, calboost_booster.
+Netlists, as signoff sim printed them: Schematic of calboost_clockgen, calboost_detector, calboost_discharge, calboost_regulator, calboost_booster.
 
 Rows: 12 met, 3 recorded with no limit.
 
 | Row | Name | Limit | Unit | ss_cold vdd=1.08 | ss_cold temp=27 vdd=1.2 | ss_cold vdd=1.08 sample 1 | ss_cold vdd=1.08 sample 2 | ss_cold vdd=1.08 sample 3 | ss_cold vdd=1.08 sample 4 | ss_cold vdd=1.08 sample 5 | ss_cold vdd=1.08 sample 6 | ss_cold vdd=1.08 sample 7 | ss_cold vdd=1.08 sample 8 | ss_cold vdd=1.08 sample 9 | ss_cold vdd=1.08 sample 10 | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.48597 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic |
-| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.9563 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic |
-| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.15949 |  |  |  |  |  |  |  |  |  |  | met on the schematic |
-| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.48597 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic (stretch) |
-| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.20249 |  |  |  |  |  |  |  |  |  |  | met on the schematic (stretch) |
-| Enable to power-good at VDD 1.08 V, each mismatch sample | rise_time_mismatch | at most 1 | us |  |  | 0.48241 | 0.48908 | 0.49182 | 0.48188 | 0.49046 | 0.48586 | 0.48467 | 0.48737 | 0.49173 | 0.47636 | met on the schematic |
-| Least opening guard, P1 edge to window, each mismatch sample | guard_open_mismatch | at least 0.5 | ns |  |  | 2.0112 | 2.1242 | 2.0764 | 2.0806 | 2.1102 | 2.0891 | 2.0775 | 2.0817 | 2.1136 | 2.0862 | met on the schematic |
-| Least closing guard, window to P1 edge, each mismatch sample | guard_close_mismatch | at least 0.5 | ns |  |  | 2.7343 | 3.0047 | 2.9102 | 2.9723 | 2.7904 | 2.8996 | 2.7721 | 2.8117 | 2.7668 | 2.9287 | met on the schematic |
-| Least window width, each mismatch sample | window_mismatch | at least 12 | ns |  |  | 13.9 | 13.847 | 13.915 | 13.831 | 13.971 | 13.963 | 13.932 | 13.94 | 13.952 | 13.89 | met on the schematic |
-| Least source-gate drive of S1, each mismatch sample | drive_s1_mismatch | at least 0.9 | V |  |  | 1.2349 | 1.2197 | 1.2489 | 1.2379 | 1.2296 | 1.2364 | 1.245 | 1.2226 | 1.2267 | 1.2252 | met on the schematic |
-| Least source-gate drive of S2, each mismatch sample | drive_s2_mismatch | at least 0.9 | V |  |  | 1.1182 | 1.1053 | 1.1244 | 1.1108 | 1.1179 | 1.11 | 1.1124 | 1.1105 | 1.11 | 1.0958 | met on the schematic |
-| Least source-gate drive of S3, each mismatch sample | drive_s3_mismatch | at least 0.9 | V |  |  | 1.2949 | 1.2897 | 1.304 | 1.2924 | 1.2954 | 1.2933 | 1.2981 | 1.2819 | 1.2906 | 1.28 | met on the schematic |
-| Steady output minus supply at the 2 uA load, each mismatch sample | vout_over_vdd_record | no limit | V |  |  | 1.9564 | 1.9565 | 1.9564 | 1.9563 | 1.9564 | 1.9564 | 1.9565 | 1.9562 | 1.9564 | 1.9562 | measured on the schematic (stretch) |
-| Charge lost to the substrate pnp, each mismatch sample | substrate_record | no limit | % |  |  | 1.6506 | 1.6926 | 1.6773 | 1.6799 | 1.7035 | 1.6863 | 1.6687 | 1.6745 | 1.6853 | 1.6756 | measured on the schematic (stretch) |
-| VBST, settled, each mismatch sample | vbst_record | no limit | V |  |  | 1.787 | 1.7783 | 1.8018 | 1.7841 | 1.7881 | 1.7862 | 1.7918 | 1.7685 | 1.7798 | 1.7659 | measured on the schematic (stretch) |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time | at most 1 | us | 0.40519 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic |
+| Steady output minus supply at the 2 uA load, VDD 1.08 V | output_over_supply | at least 1.6 | V | 1.9549 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic |
+| Supply power at 1.2 V, 27 C, 2 uA load | supply_power | at most 0.3 | mW |  | 0.16462 |  |  |  |  |  |  |  |  |  |  | met on the schematic |
+| Enable to power-good at VDD 1.08 V, extracted pump core | rise_time_stretch | at most 0.5 | us | 0.40519 |  |  |  |  |  |  |  |  |  |  |  | met on the schematic (stretch) |
+| Energy from VDD between enable and power-good | wake_energy_stretch | at most 0.4 | nJ |  | 0.18585 |  |  |  |  |  |  |  |  |  |  | met on the schematic (stretch) |
+| Enable to power-good at VDD 1.08 V, each mismatch sample | rise_time_mismatch | at most 1 | us |  |  | 0.40828 | 0.40445 | 0.41313 | 0.40994 | 0.40436 | 0.40431 | 0.405 | 0.40414 | 0.40864 | 0.40234 | met on the schematic |
+| Least opening guard, P1 edge to window, each mismatch sample | guard_open_mismatch | at least 0.5 | ns |  |  | 2.544 | 2.5428 | 2.5213 | 2.5394 | 2.5248 | 2.4755 | 2.5788 | 2.5194 | 2.5346 | 2.5117 | met on the schematic |
+| Least closing guard, window to P1 edge, each mismatch sample | guard_close_mismatch | at least 0.5 | ns |  |  | 3.3543 | 3.6266 | 3.4389 | 3.5896 | 3.7209 | 3.2797 | 3.648 | 3.4548 | 3.7626 | 3.4318 | met on the schematic |
+| Least window width, each mismatch sample | window_mismatch | at least 12 | ns |  |  | 12.914 | 12.682 | 12.794 | 12.606 | 12.511 | 12.873 | 12.695 | 12.837 | 12.516 | 12.905 | met on the schematic |
+| Least source-gate drive of S1, each mismatch sample | drive_s1_mismatch | at least 0.9 | V |  |  | 1.2602 | 1.2638 | 1.2617 | 1.2532 | 1.2633 | 1.2559 | 1.2518 | 1.2582 | 1.256 | 1.2606 | met on the schematic |
+| Least source-gate drive of S2, each mismatch sample | drive_s2_mismatch | at least 0.9 | V |  |  | 1.1117 | 1.1131 | 1.0954 | 1.1122 | 1.1116 | 1.1193 | 1.1281 | 1.1141 | 1.1105 | 1.1188 | met on the schematic |
+| Least source-gate drive of S3, each mismatch sample | drive_s3_mismatch | at least 0.9 | V |  |  | 1.2753 | 1.2832 | 1.2771 | 1.2768 | 1.2778 | 1.2737 | 1.2777 | 1.2792 | 1.2784 | 1.2813 | met on the schematic |
+| Steady output minus supply at the 2 uA load, each mismatch sample | vout_over_vdd_record | no limit | V |  |  | 1.9551 | 1.9551 | 1.9553 | 1.9549 | 1.9551 | 1.9551 | 1.9548 | 1.9552 | 1.9548 | 1.9552 | measured on the schematic (stretch) |
+| Charge lost to the substrate pnp, each mismatch sample | substrate_record | no limit | % |  |  | 1.8418 | 1.8433 | 1.8368 | 1.8372 | 1.8353 | 1.8386 | 1.8431 | 1.8408 | 1.8195 | 1.8461 | measured on the schematic (stretch) |
+| VBST, settled, each mismatch sample | vbst_record | no limit | V |  |  | 1.7619 | 1.7685 | 1.7597 | 1.7586 | 1.7645 | 1.7572 | 1.7589 | 1.764 | 1.7614 | 1.7657 | measured on the schematic (stretch) |
