@@ -184,19 +184,25 @@ def read_trace(path, rows_printed=None, header=TRACE_HEADER, span_ns=LOAD_STEP_S
     return trace
 
 
+def read_summary(path, header):
+    """The one row of a load-step summary as numbers, pg_falls as a count, with its text cells and place."""
+    summary = read_csv(path, header)
+    if len(summary) != 1:
+        raise RecordError(f"{path} has {len(summary)} rows, not one")
+    line, where = summary[0], f"{path}, line 2"
+    result = {name: number(line[name], where, allow_none=name == "rise_us") for name in header}
+    if not result["pg_falls"].is_integer() or result["pg_falls"] < 0:
+        raise RecordError(f"{where}: pg_falls {line['pg_falls']!r} is not a count")
+    result["pg_falls"] = int(result["pg_falls"])
+    return result, line, where
+
+
 def read_load_step(trace_path, summary_path, rows_printed=None):
     """The load step's summary, with the trace's time span and peak load."""
     trace = read_trace(trace_path, rows_printed)
     times = trace["time_ns"]
 
-    summary = read_csv(summary_path, LOAD_HEADER)
-    if len(summary) != 1:
-        raise RecordError(f"{summary_path} has {len(summary)} rows, not one")
-    line, where = summary[0], f"{summary_path}, line 2"
-    result = {name: number(line[name], where, allow_none=name == "rise_us") for name in LOAD_HEADER}
-    if not result["pg_falls"].is_integer() or result["pg_falls"] < 0:
-        raise RecordError(f"{where}: pg_falls {line['pg_falls']!r} is not a count")
-    result["pg_falls"] = int(result["pg_falls"])
+    result, _, _ = read_summary(summary_path, LOAD_HEADER)
     result["span_us"] = (times[-1] - times[0]) * 1e-3
     result["peak_load_ua"] = max(trace["i_load_ua"])
     return result
@@ -206,17 +212,10 @@ def read_load_steps(trace_path, summary_path, rows_printed=None):
     """The summary of the regulated load steps, 2 to 12 to 2 uA, with the dip in percent of the level before."""
     trace = read_trace(trace_path, rows_printed, STEPS_TRACE_HEADER, LOAD_STEPS_SPAN_NS)
 
-    summary = read_csv(summary_path, STEPS_HEADER)
-    if len(summary) != 1:
-        raise RecordError(f"{summary_path} has {len(summary)} rows, not one")
-    line, where = summary[0], f"{summary_path}, line 2"
-    result = {name: number(line[name], where, allow_none=name == "rise_us") for name in STEPS_HEADER}
-    if not result["pg_falls"].is_integer() or result["pg_falls"] < 0:
-        raise RecordError(f"{where}: pg_falls {line['pg_falls']!r} is not a count")
+    result, line, where = read_summary(summary_path, STEPS_HEADER)
     if not result["vout_before_v"] > 0:
         raise RecordError(f"{where}: the level before the step is {line['vout_before_v']} V, so a dip can't be a "
                           "fraction of it")
-    result["pg_falls"] = int(result["pg_falls"])
     result["dip_pct"] = 100 * (result["vout_before_v"] - result["least_vout_v"]) / result["vout_before_v"]
     result["span_us"] = (trace["time_ns"][-1] - trace["time_ns"][0]) * 1e-3
     result["peak_load_ua"] = max(trace["i_load_ua"])
