@@ -205,4 +205,27 @@ model-regulated: setup layout
 		$(foreach corner,$(DOC_CORNERS),--model $(corner) $(MODEL_OUT)/$(corner) "$(MODEL_SIM)" \
 		--regulate $(corner) $(REGULATE_OUT)/$(corner) "$(REGULATE_SIM)") \
 		|| status=1; \
+	$(PYTHON) python/plot_datasheet.py --regulate $(REGULATE_OUT)/tt --to doc || status=1; \
+	exit $$status
+
+# Outside CI: the model records, the regulated model record and the datasheet's pictures from a whole signoff
+# run that has finished (make signoff, or CI's clean clone), without simulating again
+SIGNOFF_RUN ?= build/signoff/calboost
+SIGNOFF_RUN_COMMAND := signoff run $(CONFIG)
+
+.PHONY: records-from-run
+
+records-from-run: SHELL := /bin/bash
+
+records-from-run: setup
+	status=0; \
+	$(PYTHON) python/model_records.py --to doc/model_records.md --out $(MODEL_RECORDS_OUT) \
+		$(foreach corner,$(DOC_CORNERS),--parameters $(SIGNOFF_RUN)/spec/model/$(corner)/model_parameters.json "$(SIGNOFF_RUN_COMMAND)") \
+		|| status=1; \
+	$(PYTHON) python/model_regulated.py --to doc/model_regulated.md --out $(REGULATE_OUT)/icarus \
+		$(foreach corner,$(DOC_CORNERS),--model $(corner) $(SIGNOFF_RUN) "$(SIGNOFF_RUN_COMMAND)" \
+		--regulate $(corner) $(SIGNOFF_RUN) "$(SIGNOFF_RUN_COMMAND)") \
+		|| status=1; \
+	$(PYTHON) python/plot_datasheet.py --wake $(SIGNOFF_RUN) --records $(MODEL_RECORDS_OUT) --regulate $(SIGNOFF_RUN) \
+		--to doc || status=1; \
 	exit $$status

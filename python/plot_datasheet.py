@@ -1,4 +1,4 @@
-"""Datasheet plots: transistor wake at each corner, and the model's supply sweep and load step."""
+"""Datasheet plots: transistor wake and regulated load step, and the model's supply sweeps and load step."""
 
 import argparse
 import json
@@ -12,11 +12,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure import MeasureError, read_raw
+from measure import MeasureError, period_average, read_raw
 from model_records import RecordError, read_supply, read_trace
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 WAKE_SUPPLY = "1.08"
+REG_STEP_SUPPLY = "1.2"
+REG_BAND = (2.771, 2.943)
+FCLK = 25e6
 WIDTH_INCHES = 7.0
 DPI = 100
 
@@ -39,8 +42,12 @@ def save(figure, png, bottom):
 # Transistor wake
 
 def wake_run(folder, corner):
-    """The corner's wake run at 1.08 V, which the wake bench runs at every corner for the rise-time row."""
-    raw = Path(folder) / corner / "spec" / "wake" / f"{corner}_vdd_{WAKE_SUPPLY}" / "wake.raw"
+    """The corner's wake run at 1.08 V, which the wake bench runs at every corner for the rise-time row.
+
+    folder holds one signoff sim out folder a corner, or is the folder of a whole signoff run.
+    """
+    run = Path(folder) if (Path(folder) / "report.json").is_file() else Path(folder) / corner
+    raw = run / "spec" / "wake" / f"{corner}_vdd_{WAKE_SUPPLY}" / "wake.raw"
     if not raw.is_file():
         raise PlotError(f"{raw} is missing")
     try:
@@ -68,7 +75,7 @@ def plot_wake(folder, corners, png):
     axis.set_title(f"Transistor wake at VDD {WAKE_SUPPLY} V and 2 uA, extracted pump core", fontsize=10)
     axis.legend(loc="lower right", fontsize=7, ncol=2)
     axis.grid(alpha=0.3)
-    caption(figure, "signoff sim wake runs: " + ", ".join(str(raw.parent) for raw, _, _ in runs.values()))
+    caption(figure, "wake bench runs: " + ", ".join(str(raw.parent) for raw, _, _ in runs.values()))
     save(figure, png, 0.07)
 
 
@@ -89,7 +96,7 @@ def model_source(folder):
 def model_caption(records, corners):
     files = [model_source(Path(records) / corner)[0] for corner in corners]
     return (f"Icarus runs of the real-number model in {records}/{{{','.join(corners)}}}, "
-            f"parameters fitted by signoff sim model runs: {', '.join(files)}")
+            f"parameters fitted by the model bench: {', '.join(files)}")
 
 
 def plot_supply(records, corners, png):
@@ -147,18 +154,97 @@ def plot_load_step(records, corners, png):
     save(figure, png, 0.08)
 
 
+def plot_reg_supply(records, corners, png):
+    sweeps = {}
+    for corner in corners:
+        model_source(Path(records) / corner)
+        try:
+            sweeps[corner] = (read_supply(Path(records) / corner / "supply.csv"),
+                              read_supply(Path(records) / corner / "regulated" / "supply.csv", regulated=True))
+        except RecordError as error:
+            raise PlotError(str(error)) from None
+
+    figure, axis = plt.subplots(figsize=(WIDTH_INCHES, 3.6), dpi=DPI)
+    colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for (corner, (free, held)), color in zip(sweeps.items(), colors):
+        axis.plot([row["vdd"] for row in free], [row["vout"] for row in free], color=color, marker="o",
+                  markersize=3, label=f"{corner}, REG low")
+        axis.plot([row["vdd"] for row in held], [row["vout"] for row in held], color=color, marker="s",
+                  markersize=3, linestyle="--", label=f"{corner}, REG high")
+    axis.axhspan(*REG_BAND, color="grey", alpha=0.15, label="reg_level band")
+    axis.axhline(3.0, color="grey", linewidth=0.8, linestyle=":", label="3.0 V oxide limit")
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("settled VOUT (V)")
+    axis.set_title("Model: settled VOUT against VDD at 2 uA, REG low and high", fontsize=10)
+    axis.legend(fontsize=7, loc="upper left", ncol=2)
+    axis.grid(alpha=0.3)
+    caption(figure, model_caption(records, corners))
+    save(figure, png, 0.08)
+
+
+# Transistor load step with REG high
+
+def regulate_run(folder, corner="tt"):
+    """The regulate run at the corner and 1.2 V, the point of the reg_supply_power row, which also steps the load."""
+    raw = Path(folder) / "spec" / "regulate" / f"{corner}_temp_27_vdd_{REG_STEP_SUPPLY}" / "regulate.raw"
+    if not raw.is_file():
+        raise PlotError(f"{raw} is missing")
+    try:
+        time, traces = read_raw(raw, ["vout", "vdrv", "step", "pg", "vdd"])
+        averaged = period_average(time, traces["vout"], 1 / FCLK)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
+    supply = float(np.median(traces["vdd"]))
+    if abs(supply - float(REG_STEP_SUPPLY)) > 0.01:
+        raise PlotError(f"{raw}: VDD is {supply:.3g} V, not {REG_STEP_SUPPLY} V")
+    return raw, time, traces, averaged
+
+
+def plot_reg_load_step(folder, png):
+    raw, time, traces, (average_time, average) = regulate_run(folder)
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(WIDTH_INCHES, 5.0), dpi=DPI, sharex=True,
+                                                  gridspec_kw={"height_ratios": [3, 1.3, 1]})
+    upper.plot(time * 1e6, traces["vout"], linewidth=0.5, color="lightsteelblue", label="VOUT")
+    upper.plot(average_time * 1e6, average, color="tab:blue", label="VOUT, period average")
+    upper.axhspan(*REG_BAND, color="grey", alpha=0.15, label="reg_level band")
+    upper.set_ylim(2.5, 3.0)
+    upper.set_ylabel("VOUT (V)")
+    middle.plot(time * 1e6, traces["vdrv"], color="tab:orange", linewidth=0.8)
+    middle.set_ylabel("VDRV (V)")
+    lower.plot(time * 1e6, 2 + 10 * np.clip(traces["step"], 0, 1), color="tab:green", linewidth=0.9)
+    lower.set_ylabel("load (uA)")
+    lower.set_xlabel("time (us)")
+    upper.set_title(f"Transistors, REG high: 2 to 12 uA load step at tt, VDD {REG_STEP_SUPPLY} V, 27 C, "
+                    "extracted pump core", fontsize=10)
+    upper.legend(fontsize=7, loc="lower right")
+    for axis in (upper, middle, lower):
+        axis.grid(alpha=0.3)
+    caption(figure, f"regulate bench run: {raw.parent}")
+    save(figure, png, 0.06)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--wake", required=True, type=Path, help="folder of the wake runs, one signoff sim out folder a corner")
-    parser.add_argument("--records", required=True, type=Path, help="folder of model_records.py's runs, one a corner")
+    parser.add_argument("--wake", type=Path,
+                        help="folder of the wake runs, one signoff sim out folder a corner, or a whole signoff run")
+    parser.add_argument("--records", type=Path, help="folder of model_records.py's runs, one a corner")
+    parser.add_argument("--regulate", type=Path, help="signoff sim out folder of a regulate run at tt, or a whole signoff run")
     parser.add_argument("--to", required=True, type=Path, help="folder for the PNGs")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="a corner to draw; all three unless given")
     args = parser.parse_args(argv)
     corners = args.corner or list(CORNERS)
+    if not (args.wake or args.records or args.regulate):
+        parser.error("give at least one of --wake, --records and --regulate")
 
-    plots = [("wake_corners.png", lambda png: plot_wake(args.wake, corners, png)),
-             ("model_supply.png", lambda png: plot_supply(args.records, corners, png)),
-             ("model_load_step.png", lambda png: plot_load_step(args.records, corners, png))]
+    plots = []
+    if args.wake:
+        plots.append(("wake_corners.png", lambda png: plot_wake(args.wake, corners, png)))
+    if args.records:
+        plots += [("model_supply.png", lambda png: plot_supply(args.records, corners, png)),
+                  ("model_load_step.png", lambda png: plot_load_step(args.records, corners, png)),
+                  ("model_supply_regulated.png", lambda png: plot_reg_supply(args.records, corners, png))]
+    if args.regulate:
+        plots.append(("regulated_load_step_tt.png", lambda png: plot_reg_load_step(args.regulate, png)))
     failed = 0
     for name, draw in plots:
         png = args.to / name

@@ -77,6 +77,26 @@ module calboost_model_records;
         return $sformatf("%.6g", value);
     endfunction
 
+    // One pump for every scenario but the supply sweep, which runs a pump of its own at each point.
+    real vdd = VDD;
+    real i_load = SCENARIO == "load_step" ? 0.0 : I_LOAD;
+    logic en = 1'b0;
+    real vout;
+    real vdrv;
+    logic pg;
+
+    if (SCENARIO != "supply") begin : pump
+        calboost_pump_model #(
+            .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
+            .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG),
+            .VREF(VREF), .DIVIDER(DIVIDER), .EA_GM(EA_GM), .EA_GAIN(EA_GAIN), .C_C(C_C), .R_Z(R_Z),
+            .VDRV_OFFSET(VDRV_OFFSET), .APPROACH(APPROACH)
+        ) model (
+            .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
+            .reg_pin(REG), .vout(vout), .vdrv(vdrv), .pg(pg)
+        );
+    end
+
     generate
         if (SCENARIO == "supply") begin : supply
 
@@ -152,25 +172,9 @@ module calboost_model_records;
 
         end else if (SCENARIO == "load_step") begin : load_step
 
-            real vdd = VDD;
-            real i_load = 0.0;
-            logic en = 1'b0;
-            real vout;
-            real vdrv;
-            logic pg;
             bit rose = 1'b0;
             realtime rose_at;
             int pg_falls = 0;
-
-            calboost_pump_model #(
-                .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
-                .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG),
-                .VREF(VREF), .DIVIDER(DIVIDER), .EA_GM(EA_GM), .EA_GAIN(EA_GAIN), .C_C(C_C), .R_Z(R_Z),
-                .VDRV_OFFSET(VDRV_OFFSET), .APPROACH(APPROACH)
-            ) model (
-                .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
-                .reg_pin(REG), .vout(vout), .vdrv(vdrv), .pg(pg)
-            );
 
             initial #(ENABLE_AT) en = 1'b1;
 
@@ -217,28 +221,12 @@ module calboost_model_records;
 
         end else if (SCENARIO == "duty_cycle") begin : duty_cycle
 
-            real vdd = VDD;
-            real i_load = I_LOAD;
-            logic en = 1'b0;
-            real vout;
-            real vdrv;
-            logic pg;
             real highest;
             realtime enabled_at;
             realtime disabled_at;
             realtime rose_at = -1.0;
             realtime fell_at = -1.0;
             int falls_on = 0;
-
-            calboost_pump_model #(
-                .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
-                .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG),
-                .VREF(VREF), .DIVIDER(DIVIDER), .EA_GM(EA_GM), .EA_GAIN(EA_GAIN), .C_C(C_C), .R_Z(R_Z),
-                .VDRV_OFFSET(VDRV_OFFSET), .APPROACH(APPROACH)
-            ) model (
-                .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
-                .reg_pin(REG), .vout(vout), .vdrv(vdrv), .pg(pg)
-            );
 
             always @(posedge pg) if (rose_at < 0.0) rose_at = $realtime;
 
@@ -295,25 +283,9 @@ module calboost_model_records;
 
         end else if (SCENARIO == "load_steps") begin : load_steps
 
-            real vdd = VDD;
-            real i_load = I_LOAD;
-            logic en = 1'b0;
-            real vout;
-            real vdrv;
-            logic pg;
             bit rose = 1'b0;
             realtime rose_at;
             int pg_falls = 0;
-
-            calboost_pump_model #(
-                .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
-                .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG),
-                .VREF(VREF), .DIVIDER(DIVIDER), .EA_GM(EA_GM), .EA_GAIN(EA_GAIN), .C_C(C_C), .R_Z(R_Z),
-                .VDRV_OFFSET(VDRV_OFFSET), .APPROACH(APPROACH)
-            ) model (
-                .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
-                .reg_pin(REG), .vout(vout), .vdrv(vdrv), .pg(pg)
-            );
 
             initial #(ENABLE_AT) en = 1'b1;
 
@@ -363,23 +335,6 @@ module calboost_model_records;
             end
 
         end else if (SCENARIO == "regulate") begin : regulate
-
-            real vdd = VDD;
-            real i_load = I_LOAD;
-            logic en = 1'b0;
-            real vout;
-            real vdrv;
-            logic pg;
-
-            calboost_pump_model #(
-                .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
-                .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG),
-                .VREF(VREF), .DIVIDER(DIVIDER), .EA_GM(EA_GM), .EA_GAIN(EA_GAIN), .C_C(C_C), .R_Z(R_Z),
-                .VDRV_OFFSET(VDRV_OFFSET), .APPROACH(APPROACH)
-            ) model (
-                .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
-                .reg_pin(REG), .vout(vout), .vdrv(vdrv), .pg(pg)
-            );
 
             initial #(ENABLE_AT) en = 1'b1;
 

@@ -257,3 +257,23 @@ def test_regulated_scenarios_in_icarus(tmp_path):
     assert 0 < steps["dip_pct"] < 5 and steps["pg_falls"] == 0
     assert steps["vout_after_v"] == pytest.approx(steps["vout_before_v"], abs=1e-3)
     assert steps["vout_loaded_v"] < steps["vout_before_v"]
+
+
+def test_model_row_of_a_whole_signoff_run(tmp_path):
+    parameters = tmp_path / "calboost" / "spec" / "model" / "tt" / "model_parameters.json"
+    parameters.parent.mkdir(parents=True)
+    parameters.write_text(json.dumps({"corner": "tt", "vdd": 1.2, "i_load": 2e-6, "parameters": PARAMETERS}))
+    report = tmp_path / "calboost" / "report.json"
+    corner = Corner(parameters, "signoff run c.toml", name="tt")
+    assert corner.model_run == tmp_path / "calboost"
+
+    report.write_text(json.dumps({"checks": {"spec": {"items": [{"name": "model_agreement", "status": "pass",
+                                                                  "text": "5.8 %"}]}}}))
+    assert model_run_failures(corner) == []
+
+    report.write_text(json.dumps({"checks": {"spec": {"items": [{"name": "model_agreement", "status": "fail",
+                                                                  "text": "12 %"}]}}}))
+    assert model_run_failures(corner) == ["tt: model run: row model_agreement missed in the signoff run (fail): 12 %"]
+
+    report.write_text(json.dumps({"checks": {"spec": {"items": []}}}))
+    assert "has no row model_agreement" in model_run_failures(corner)[0]

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 
@@ -91,13 +92,17 @@ def test_places():
     assert point("tt vdd=high", "tt") is None
 
 
+def row_values(run):
+    return {row.name: row.values for row in run.rows}
+
+
 def test_transistor_figures(cases):
     run = read_run(cases / "regulate" / "tt", "c")
     assert not run.error
-    assert transistor_figures(run, "tt") == {1.08: {"vout_v": 2.8183, "dip_pct": 3.2973},
+    assert transistor_figures(row_values(run), "tt") == {1.08: {"vout_v": 2.8183, "dip_pct": 3.2973},
                                             1.32: {"vout_v": 2.8591, "dip_pct": 2.2262}}
     with pytest.raises(RecordError, match="no vout_v at 1.08 V, dip_pct at 1.08 V"):
-        transistor_figures(run, "ss_cold")
+        transistor_figures(row_values(run), "ss_cold")
 
 
 def test_transistor_value_missing(cases):
@@ -105,7 +110,7 @@ def test_transistor_value_missing(cases):
     values.write_text("\n".join(line for line in values.read_text().splitlines()
                                 if not line.startswith("reg_load_step,tt vdd=1.32")) + "\n")
     with pytest.raises(RecordError, match="no dip_pct at 1.32 V at tt"):
-        transistor_figures(read_run(cases / "regulate" / "tt", "c"), "tt")
+        transistor_figures(row_values(read_run(cases / "regulate" / "tt", "c")), "tt")
 
 
 # whole record
@@ -178,3 +183,43 @@ def test_corner_without_regulator_parameters_fails(cases):
     assert status == 1
     assert "ss_hot: model: no regulator parameters for corner ss_hot" in text
     assert "no vout_v at 1.08 V" in text
+
+
+# a whole signoff run, whose one folder holds the model's and the regulate bench's points
+
+def signoff_run(cases, statuses=None):
+    """A signoff run folder made of the sim cases, with the given status of each row in its report."""
+    folder = cases / "whole" / "calboost"
+    shutil.copytree(cases / "model" / "tt" / "spec", folder / "spec")
+    shutil.copy(cases / "regulate" / "tt" / "spec" / "values.csv", folder / "spec" / "values.csv")
+    statuses = {"model_agreement": "pass", "reg_level": "pass", "reg_load_step": "pass", **(statuses or {})}
+    items = [{"name": name, "status": status, "text": f"{name} text"} for name, status in statuses.items()]
+    (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"status": "pass", "items": items}}}))
+    return folder
+
+
+def test_record_from_a_signoff_run(cases, icarus):
+    folder = signoff_run(cases)
+    status, text = record(cases, ("tt", folder, folder))
+    assert status == 0, text
+    rows = comparison_rows(text)
+    assert [(float(row[3]), float(row[6])) for row in rows] == [(2.8183, 3.30), (2.8591, 2.23)]
+    assert "Model run's rows: model_agreement met in the signoff run." in text
+
+
+def test_missed_row_of_a_signoff_run_fails(cases, icarus):
+    folder = signoff_run(cases, {"reg_level": "fail", "model_agreement": "fail"})
+    status, text = record(cases, ("tt", folder, folder))
+    assert status == 1
+    failures = text.split("## Failures")[1].split("##")[0]
+    assert "tt: regulate run: row reg_level missed in the signoff run (fail): reg_level text" in failures
+    assert "tt: model run: row model_agreement missed in the signoff run (fail)" in failures
+
+
+def test_signoff_run_without_its_rows_fails(cases, icarus):
+    folder = signoff_run(cases)
+    (folder / "report.json").write_text('{"checks": {}}')
+    status, text = record(cases, ("tt", folder, folder))
+    assert status == 1
+    assert "report.json holds no spec items" in text
+    assert all(row[2] == "no value" and row[3] == "no value" for row in comparison_rows(text))

@@ -142,6 +142,7 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make loop-gain` | the regulator's loop gain with a behavioural pump at each corner at 1.32 V; writes `doc/loop_gain.md` |
 | `make regulation` | load and line regulation with REG high at tt, from the regulate deck; writes `doc/regulation.md` |
 | `make model-regulated` | the model with REG high against the regulate bench at tt, ss_cold and ff_hot, settled level and load-step dip at 1.08 and 1.32 V; writes `doc/model_regulated.md` |
+| `make records-from-run` | the model records, the regulated model record and the datasheet's pictures from a whole signoff run that has finished (`SIGNOFF_RUN`, by default `build/signoff/calboost`), without simulating again |
 | `make detector-mismatch` | the detector bench with 300 fixed-seed samples at each corner; writes `doc/detector_mismatch.md` |
 
 CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 105 minutes on 8 cores, far over the 30 minutes aimed at. signoff spent 5040 s on calboost's rows, 1234 s on its faults and 1360 s on the pump core's configuration. Summed over their runs, the regulate bench took 158 CPU minutes (ten runs of up to 28 minutes, the run at ff_hot and 1.32 V twice, after a timestep stall), the model bench 88, wake 81, the normal and regulated stress benches 73 and 71, cycle 36, startup 29, selftest 24, detector 23, regtrip 15 and idle 14. The run before it, on the regulated mode without the idle bench and the model's regulated loop, took 57 minutes, with 2636 s on calboost's rows. The same benches took about twice as long per run this time, and we have not found why. Before the regulated mode, CI took 33 minutes. Both configurations gave SIGNOFF PASS and every planted fault was caught. `signoff/pending` holds a 'tool:' row, the move of the circuit faults into the clock generator (design review R21), which is not built yet, and the regulated crossing and mismatch records, which were not run to the end. The planted faults, each a patch that signoff applies to a copy, are:

@@ -108,17 +108,27 @@ When REG rises with the pump settled at its unregulated level (3.7 V at 1.32 V),
 
 ## Main curves
 
+The wake, the model's curves and the regulated load step come from the CI run of daefc84 on a clean clone (`signoff run signoff/calboost.toml`), drawn by `make records-from-run` with that run's folder. That commit has the booster of the section Known limits, before its flying capacitors grew.
+
 ![VOUT and PG waking at the three corners](wake_corners.png)
 
-VOUT and PG from enable at tt, ss_cold and ff_hot, all at 1.08 V and 2 uA, transistors with the extracted core (`make doc-plots`, from `signoff sim signoff/calboost.toml wake` at each corner).
+VOUT and PG from enable at tt, ss_cold and ff_hot, all at 1.08 V and 2 uA, transistors with the extracted core (wake bench).
+
+![Model output against supply, REG low and high](model_supply_regulated.png)
+
+Settled VOUT of the model against VDD at each corner's fitted parameters, with REG low and with REG high (doc/model_records.md).
+
+![Regulated load step at tt](regulated_load_step_tt.png)
+
+VOUT, its average over each clock period, and VDRV through the regulate bench's 2 to 12 uA load step with REG high, at tt, 1.2 V and 27 C, transistors with the extracted core (regulate bench).
 
 ![Model output against supply](model_supply.png)
 
-Settled VOUT of the model against VDD at each corner's fitted parameters (`make model-records`, doc/model_records.md).
+Settled VOUT of the model against VDD at each corner's fitted parameters, REG low (doc/model_records.md).
 
 ![Model load step](model_load_step.png)
 
-The model's VOUT through a load step from 0 to 20 uA and back, at each corner's own supply (`make model-records`). PG stays high through the step at every corner.
+The model's VOUT through a load step from 0 to 20 uA and back with REG low, at each corner's own supply. PG stays high through the step at every corner.
 
 ![Pump core layout](pump_core_layout.png)
 
@@ -126,7 +136,11 @@ The drawn pump core (`make layout-plot`). C1 and C2 are sixteen 1 pF units in a 
 
 ## The model
 
-`rtl/calboost_pump_model.sv` models the pump, the detector and the discharge switch with real numbers, in the equivalent circuit of a Dickson pump with a capacitive load (*High-Performance Integrated Charge Pumps*, section 1.2). An ideal source GAIN x VDD drives VOUT through R_EQ, VOUT carries C_EQ and the load, and the divider, the load current and, while discharging, the discharge path draw from it. VOUT rises as
+`rtl/calboost_pump_model.sv` models the pump, the detector, the discharge switch and the regulator with real numbers, in the equivalent circuit of a Dickson pump with a capacitive load (*High-Performance Integrated Charge Pumps*, section 1.2). An ideal source VS drives VOUT through R_EQ, VOUT carries C_EQ and the load, and the divider, the load current and, while discharging, the discharge path draw from it. With the plates swinging VCK,
+
+VS = VDD + (GAIN - 1) VCK
+
+and VCK is VDD in normal mode, so VS = GAIN x VDD. VOUT then rises as
 
 VOUT(t) = V_inf (1 - exp(-(t - T_START) / tau)), with tau = (C_EQ + C_LOAD) (R_EQ || R_DIVIDER)
 
@@ -136,25 +150,58 @@ The model bench (`python/model.py`) fits the parameters at each corner from thre
 
 1. The detector bench's slow ramp gives PG_RISE, PG_FALL and the divider's resistance.
 2. A pump run (`bench/model_pump.sp`, the whole circuit with the extracted core) enables the pump, steps the load by 10 uA at 1.8 us and disables it at 2.8 us. The settled level V_inf, tau and the time origin come from a least-squares fit of the exponential to the rise from 10% of its level on (`python/model_fit.py`). The output resistance is the drop across the load step, with the level after the step fitted with the same tau. R_EQ is that resistance with the divider taken out, C_EQ is tau over it less C_LOAD, and GAIN follows from V_inf, R_EQ and the load. R_DISCHARGE comes from the time to fall to 1/e after the disable.
-3. The detector runs again (`bench/model_detector.sp`), enabled at the wake's moment and driven by the fitted edge, and its delay from the threshold crossing to PG is T_PG. On a real wake edge the comparator sees little overdrive, so this delay is three to eight times the one on a 200 mV step (failure note on the model's detector delay).
+3. The detector runs again (`bench/model_detector.sp`), enabled at the wake's moment and driven by the fitted edge, and its delay from the threshold crossing to PG is T_PG. On a real wake edge the comparator sees little overdrive, so this delay is several times the one on a 200 mV step (failure note on the model's detector delay).
+
+The parameters below come from the model bench of the CI run of daefc84 on a clean clone.
 
 | Parameter | tt, 1.2 V | ss_cold, 1.08 V | ff_hot, 1.32 V |
 |---|---|---|---|
-| GAIN | 2.851 | 2.853 | 2.847 |
-| R_EQ | 10.35 kOhm | 12.33 kOhm | 9.56 kOhm |
-| C_EQ | 5.61 pF | 5.22 pF | 6.23 pF |
-| T_START | -12.9 ns | 11.9 ns | -23.8 ns |
-| PG_RISE, PG_FALL | 2.505, 2.444 V | 2.506, 2.466 V | 2.504, 2.405 V |
-| T_PG | 89.2 ns | 163 ns | 55.1 ns |
+| GAIN | 2.851 | 2.852 | 2.846 |
+| R_EQ | 10.45 kOhm | 12.49 kOhm | 9.62 kOhm |
+| C_EQ | 5.52 pF | 5.13 pF | 6.16 pF |
+| T_START | -11.9 ns | 10.9 ns | -22.9 ns |
+| PG_RISE, PG_FALL | 2.504, 2.445 V | 2.505, 2.468 V | 2.504, 2.406 V |
+| T_PG | 42.2 ns | 86.7 ns | 26.7 ns |
 | R_DIVIDER | 2.07 MOhm | 3.01 MOhm | 1.24 MOhm |
-| R_DISCHARGE | 12.2 kOhm | 18.6 kOhm | 10.5 kOhm |
-| Model rise time | 0.293 us | 0.500 us | 0.205 us |
-| Transistor rise time | 0.287 us | 0.486 us | 0.197 us |
-| Error | 1.9% | 2.9% | 3.9% |
+| R_DISCHARGE | 12.3 kOhm | 18.8 kOhm | 10.6 kOhm |
+| Model rise time | 0.248 us | 0.424 us | 0.177 us |
+| Transistor rise time | 0.234 us | 0.405 us | 0.181 us |
+| Error | 5.8% | 4.7% | 2.4% |
 
 For comparison, N / (C f) with N = 2, C = 8 pF and f = 25 MHz gives 10 kOhm, and the book's C_TOT / 3 gives 5.3 pF. A negative T_START means that the output starts faster than the exponential, because the pump nodes are precharged near VDD while idle and share their charge with VOUT at the enable. The model applies it as a head start.
 
-The model's long records are in doc/model_records.md: supply sweeps from 1.08 to 1.32 V, a load step from 0 to 20 uA and back over 110 us, and a rail enabled and disabled every few microseconds for 1 ms.
+### Regulated mode in the model
+
+With REG high, the loop takes over at the earlier of PG and the approach trip, DIVIDER x VOUT > VREF - APPROACH, and keeps it until REG or the enable falls. Until then VCK is VDD, as the bypass holds it in the circuit. Once in charge, VCK is VDRV, set by the error amplifier's transfer function into its integrating network and the buffer's offset:
+
+ctrl - VREF = EA_GM (VREF - DIVIDER x VOUT) x R_O || (R_Z + 1 / (s C_C)), with R_O = EA_GAIN / EA_GM
+
+VDRV = ctrl - VDRV_OFFSET, held between 0 and VDD
+
+The model keeps C_C's voltage as its state and steps it exactly over each nanosecond, as it does VOUT. It leaves out the buffer's pole, which lies above 5 MHz, and the pump's sampling, since the loop crosses near 300 kHz. The regulator's parameters are design values rather than fits. EA_GAIN is the loaded gain that the regtrip bench measured, EA_GM puts the model's crossover where the loop-gain record found it at 1.32 V, and VDRV_OFFSET is ctrl less VDRV at that record's operating points (doc/model_records.md, section Regulated mode).
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| EA_GM | 10.7 uS | 10.1 uS | 11.0 uS |
+| EA_GAIN | 29 dB | 31 dB | 27.6 dB |
+| VDRV_OFFSET | 56 mV | 59 mV | 45 mV |
+| C_C, R_Z | 3 pF, 100 kOhm | 3 pF, 100 kOhm | 3 pF, 100 kOhm |
+| APPROACH | 70 mV at VFB | 70 mV at VFB | 70 mV at VFB |
+
+`make records-from-run` (or `make model-regulated`, which simulates afresh) runs the model through the regulate bench's scenario and compares it with the transistors' regulate runs at 1.08 and 1.32 V (doc/model_regulated.md). From the CI run of daefc84:
+
+| Corner | VDD | Model VOUT | Transistor VOUT | Model dip | Transistor dip |
+|---|---|---|---|---|---|
+| tt | 1.08 V | 2.804 V | 2.818 V | 1.53% | 3.30% |
+| tt | 1.32 V | 2.837 V | 2.859 V | 1.82% | 2.23% |
+| ss_cold | 1.08 V | 2.802 V | 2.792 V | 1.77% | 3.52% |
+| ss_cold | 1.32 V | 2.837 V | 2.854 V | 2.17% | 2.55% |
+| ff_hot | 1.08 V | 2.804 V | 2.823 V | 1.44% | 3.08% |
+| ff_hot | 1.32 V | 2.837 V | 2.867 V | 1.69% | 2.23% |
+
+The level agrees within 31 mV, about 1%, and the model stays below the transistors at every point but ss_cold at 1.08 V. The model's level moves 33 mV from 1.08 to 1.32 V against 41 mV in the transistors. The model leaves out the amplifier's mirror offset, which we expect accounts for most of the rest (section Regulated mode above). At 1.32 V the model's dip is within 0.6 points. At 1.08 V it is about half the transistors'. We put this down to the dropout there: VDRV settles at 0.94 V of a 1.08 V supply, and the model's VDRV may rise all the way to VDD after the step, while the regulator's buffer runs out of headroom first. No run has separated that from other causes. Use the model for the level and the slow dynamics, and the transistors for load steps at the low supply.
+
+The model's long records are in doc/model_records.md, with REG low and high: supply sweeps from 1.08 to 1.32 V, a load step from 0 to 20 uA and back over 110 us (REG low), steps from 2 to 12 uA and back, each held 50 us (REG high), and a rail enabled and disabled every few microseconds for 1 ms. With REG high the model holds 2.817 to 2.843 V over the whole supply range at every corner, dips 1.8 to 2.35% on the 12 uA step at each corner's own supply and returns to its level, and none of the 200 regulated cycles misses at any corner.
 
 ## Self-test
 
