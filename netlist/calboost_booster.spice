@@ -2,14 +2,14 @@
 
 .subckt calboost_booster VDD VSS BCLK BCLK_B ENABLE A13 A2 FB13 FB2 FB13_DONE FB2_DONE
 * latched doubler on its own complementary clock
-XCFLYA FLYA BCLK cap_cmim w=31.6u l=31.6u $ 1.5 pF, three times the 0.5 pC drawn from VBST each cycle
-XCFLYB FLYB BCLK_B cap_cmim w=31.6u l=31.6u $ 1.5 pF, matches FLYA
-XMNA FLYA FLYB VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ only about VDD of drive against a thick-oxide threshold near 0.85 V at ss_cold
-XMNB FLYB FLYA VDD VSS sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ matches XMNA
+XCFLYA FLYA BCLK cap_cmim w=44.7u l=44.7u $ 3 pF, since 1.5 pF drooped 0.13 V a half period and that came off the NMOS's gate drive
+XCFLYB FLYB BCLK_B cap_cmim w=44.7u l=44.7u $ 3 pF, matches FLYA
+XMNA FLYA FLYB VDD VSS sg13_hv_nmos w=24u l=0.45u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u $ ends each refill below threshold at ss_cold, where doubling the width lifts the low flying level about 80 mV through the body effect
+XMNB FLYB FLYA VDD VSS sg13_hv_nmos w=24u l=0.45u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u $ matches XMNA
 XMPA FLYA FLYB VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ passes the high flying node to VBST, wide for the same reason
 XMPB FLYB FLYA VBST VBST sg13_hv_pmos w=16u l=0.4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matches XMPA
-XCWFA FLYA VSS cparasitic c=5f $ from the 32 um plate to the latch
-XCWFB FLYB VSS cparasitic c=5f $ from the 32 um plate to the latch
+XCWFA FLYA VSS cparasitic c=7f $ from the 45 um plate to the latch
+XCWFB FLYB VSS cparasitic c=7f $ from the 45 um plate to the latch
 
 * Idle precharge. VBST and both flying nodes sit at VDD while disabled, so the first window already
 * swings a full VDD and the doubler latches in its first cycle.
@@ -23,6 +23,12 @@ XCWPRE PRECHARGE_B VSS cparasitic c=4f $ gate line past both flying capacitors
 XCWPRED PRECHARGE_DONE VSS cparasitic c=1f $ unused output, its stub only
 XCRES VBST VSS cap_cmim w=36.5u l=36.5u $ 2 pF reservoir, keeps the ripple under 0.1 V
 XCWB VBST VSS cparasitic c=20f $ VBST rail
+
+* Clamp. It stays in place while the pump runs, so a weakened doubler cannot leave VBST below VDD
+* less a threshold. At ss_cold that threshold is 0.72 V, and 0.90 V with VBST at 0.94 V through the
+* body effect, so the clamp is a floor near 0.3 V rather than a hold at VDD. It is off once VBST passes
+* VDD, so it never discharges VBST.
+XMCL VDD VDD VBST VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u $ small, the drivers draw about 10 uA on average
 
 * window 13 driver
 XDRV13 VDD VSS VBST A13 FB13 FB13_DONE calboost_booster_driver

@@ -151,9 +151,11 @@ CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both co
 |---|---|---|
 | `tests/faults/merged_switch_wells.patch` | S2 and S3 drawn in one n-well, which shorts their well nets W2 and W3 | LVS of the rebuilt core (calboost_pump_core.toml) |
 | `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold: none of the 90 detector runs finds its falling trip, so the row has no value |
-| `tests/faults/doubler_flying_cap_mistyped.patch` | one of the doubler's flying capacitors typed 3.16 um wide for 31.6 um, which moves the model's R_EQ | row function at ss_cold, where the cycle bench counts 2 errors (no PG within 1 us of either enable). The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
+| `tests/faults/doubler_flying_cap_on_wrong_clock.patch` | the doubler's second flying capacitor copied from the first with only its top node renamed, so it hangs on BCLK instead of BCLK_B | row function at ss_cold and tt, where the cycle bench counts 2 errors each on patched copies (no PG within 1 us of either enable). The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
 | `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
 | `tests/faults/regulator_comp_cap_mistyped.patch` | the error amplifier's integrating capacitor typed 4.47 um wide for 44.7 um (0.3 pF for 3 pF) | row reg_overshoot_wake at every corner: 3.090, 3.085 and 3.136 V at tt, ss_cold and ff_hot, 1.32 V, where the design gives 2.884, 2.881 and 2.910 V |
+| `tests/faults/window_shifter_load_mistyped.patch` | the clock generator's window level shifter with both cross-coupled loads typed 3 um wide for 0.3 um, which moves the model's R_EQ at tt from 10.45 to 11.54 kOhm | row function at ss_cold, where no window opens and the cycle bench counts 2 errors on a patched copy |
+| `tests/faults/p2_pullup_on_vdd.patch` | the clock generator's P2 driver with its last pull-up on VDD instead of VDRV, which shows only with REG high | row reg_overshoot_wake: 3.157, 3.037 and 3.172 V at tt, ss_cold and ff_hot on patched copies, where the design gives 2.884, 2.881 and 2.910 V |
 
 ## Repository
 

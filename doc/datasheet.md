@@ -222,7 +222,7 @@ pass is 1 when the count lies within window_low to window_high inclusive. A coun
 
 The last of these stays open in `signoff/pending` as a 'tool:' item.
 
-- VBST at ss_cold settles at 1.761 V, 82% of 2 VDD, where the plan expected near 2 VDD. No row judges it, and the rise time meets its stretch row with 95 ns to spare: 0.405 us against 0.5 us at ss_cold and 1.08 V, and 0.413 us in the slowest of the ten mismatch samples (doc/mismatch.md).
+- VBST at ss_cold and 1.08 V settles at 2.000 V, 92.6% of 2 VDD, since the doubler's flying capacitors grew to 3 pF and its NMOS to 24 um (it was 1.761 V, 82%). The rise time there is 0.390 us, and 0.388 to 0.394 us over ten mismatch samples (failure note on the booster short of 2 VDD, `signoff sim` wake runs with the extracted core).
 - The kit's KLayout deck passes two rules that it should flag (wide Metal5 spacing and LU.b), so `layout/rule_check.py` stands in for both on the core.
 
-Note also that the doubler degrades steeply once its flying capacitors shrink, because nothing holds VBST at VDD while the pump is enabled. In wake runs at ss_cold and 1.08 V on patched copies (`signoff sim signoff/calboost.toml wake --corner ss_cold --at vdd=1.08`), both capacitors at 43% of their area gave VBST 1.29 V and a rise time of 0.65 us, one of them at 10% left VBST near VDD and VOUT at 2.40 V after 3 us, so PG never rose, and both at 18.5% let VBST fall to 0.94 V. The planted fault of the doubler is the second of these, and the cycle bench catches it at ss_cold.
+A weakened doubler still stops the pump rather than slowing it. A thick-oxide NMOS clamp from VDD keeps VBST above VDD less its threshold while the pump runs, but at ss_cold that threshold is 0.72 to 0.90 V with the body effect, so it is a floor near 0.3 V rather than a hold at VDD. With both flying capacitors at 13.6 um square (9% of their area) VBST sat at 0.94 V at ss_cold and 1.08 V, the windows never opened fully and PG did not rise in 3 us (same note). The booster's planted fault is its second flying capacitor on the wrong clock, which the cycle bench catches at ss_cold and tt.

@@ -7,3 +7,5 @@ Milder slips did not reach the 1 us limit in wake runs at ss_cold and 1.08 V on 
 The fault now names the function row, whose cycle bench counts the two enables without PG within 1 us at ss_cold. The doubler itself is unchanged, since every row holds with margin at the drawn size. A clamp that keeps VBST at VDD would make the loss gradual, and is noted in the datasheet's known limits.
 
 With the well resistors in the core, the same slip on FLYA stopped the cycle bench at ff_hot with ngspice's 'Timestep too small' at 282 ns, in the substrate pnp of S1, so the function item gave no value there and the fault check did not count the miss at ss_cold (CI run of the resistor core). The clean circuit runs at ff_hot without trouble. The slip was moved to FLYB, which is the same mistake on the other capacitor: the cycle bench then gives 0 errors at ff_hot and 2 at ss_cold (`signoff sim signoff/calboost.toml cycle` on a patched copy).
+
+Since the booster's flying capacitors grew to 3 pF, a capacitor typed a tenth as wide no longer fails any gating row, and the booster's planted fault is now its second flying capacitor on the wrong clock (failure note on the booster short of 2 VDD).

@@ -1,0 +1,77 @@
+# Planted faults in the clock generator
+
+The booster and the detector will be drawn, and from then on every bench simulates their extracted netlists, so a slip in their schematics would move no figure. The clock generator stays a schematic, so its planted circuit faults go there. The older faults stay as they are. We looked for two slips that a designer could make, each aimed at a short bench and at a gating row that passes on the clean circuit and fails with a value under the slip.
+
+## Planted
+
+| Fault | Slip | Row and bench | Corner that fails |
+|---|---|---|---|
+| `tests/faults/p2_pullup_on_vdd.patch` | the P2 driver's last pull-up with its source on VDD instead of VDRV | reg_overshoot_wake, regulate deck stopped at 1.6 us, 1.32 V | tt, ss_cold and ff_hot |
+| `tests/faults/window_shifter_load_mistyped.patch` | both cross-coupled PMOS loads of the window level shifter typed 3 um wide for 0.3 um | function, cycle bench | ss_cold |
+
+**P2 pull-up on VDD.** With REG low the bypass ties VDRV to VDD, so the slip shows only with REG high. Then P2 swings the whole supply while the regulator moves only P1's swing, VDRV has to fall much further after the handover, and VOUT overshoots.
+
+| reg_overshoot_wake, peak VOUT to 1.6 us at 1.32 V | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Clean (CI run) | 2.884 V | 2.881 V | 2.910 V |
+| With the slip | 3.157 V | 3.037 V | 3.172 V |
+
+The row's limit is 3.0 V. At ss_cold the bench's first attempt stopped with timestep too small at 0.323 us, and its second attempt gave the figure. At 1.6 us VDRV was down to 0.617 V at tt and 0.618 V at ff_hot, where the clean circuit settles at 0.828 and 0.833 V (CI run).
+
+**Window shifter loads at 3 um.** The shifter's 1 um NMOS pull-downs were sized to win against 0.3 um loads with only 0.8 V of gate drive. At ss_cold the 3 um loads win, the shifters never flip, and no window opens (FB13 and FB2 never fall below half of VBST after the enable). VOUT stays below VDD, at 0.983 V at 1.3 us in the wake deck at 1.08 V. PG never rises, so the wake bench gives no figure at all, and the fault names the function row, whose cycle bench counts the missing PG after both enables. At tt and ff_hot the shifters still flip and the cycle bench finds no error.
+
+| function, cycle bench errors | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Clean (CI run) | 0 | 0 | 0 |
+| With the slip | 0 | 2 | 0 |
+
+## The driver slip that no row catches
+
+The first idea was a pumping driver's final stage with most of its fingers missing, which would move the model. We tried the P1 driver's final stage with its widths entered per finger (w=3u for the 8-finger pull-down and w=3.5u for the 16-finger pull-up, where the kit's w is the total width), so the stage is 8 and 16 times weaker than drawn. It moves the model but fails no row, because the 8 pF plates still settle within each half period.
+
+| Model bench at tt | Clean | Per-finger widths in the P1 final stage |
+|---|---|---|
+| R_EQ | 10.447 kOhm | 11.802 kOhm |
+| GAIN | 2.851 | 2.863 |
+| C_EQ | 5.519 pF | 5.821 pF |
+| T_START | -11.9 ns | -4.2 ns |
+| Transistor rise time | 0.234 us | 0.275 us |
+| Model rise error (model_agreement) | 5.78% | 5.03% |
+
+The rise time at ss_cold and 1.08 V, the slowest corner of the rise_time row, stays far from the specification's 1.0 us under every driver slip that we tried. The cycle bench judges the same rise against the same 1 us, so it was not run for these slips. The guard and phase-gap slips below moved nothing. These runs used the wake deck stopped at 1.3 us, run directly in ngspice with the ss_cold models and the cell netlist of a signoff run, with the slip edited into the clock generator. The rise time was read with the same function as the wake bench.
+
+| Slip, wake deck at ss_cold and 1.08 V | Rise time |
+|---|---|
+| none | 0.405 us |
+| P1 final stage, widths per finger | 0.521 us |
+| P1 final pull-down typed w=2.4u for 24u | 0.548 us |
+| P1 final pull-up typed w=5.6u for 56u | 0.446 us |
+| both drivers' final stages, widths per finger | 0.573 us |
+| opening guard sense inverters XIS1 and XIS2 with wn and wp swapped | 0.405 us |
+| phase-gap delay capacitor XCD1 typed 40 um wide for 4 um | 0.412 us |
+| window shifter loads typed 1 um for 0.3 um | 0.405 us |
+
+With REG high the per-finger P1 stage does not fail the regulated level either. On the regulate deck at ss_cold and 1.08 V, stopped at the load step, the settled level was 2.789 V against 2.792 V clean (row reg_level, at least 2.771 V), because the loop raised VDRV from 0.943 to 0.956 V.
+
+## Model figures under the planted slips
+
+The shifter slip kills the pump at ss_cold only. At tt the pump still runs but wakes more slowly, and the model bench fits a higher R_EQ, so this is the planted fault in the clock generator that moves the model. The P2 slip leaves the model bench, which runs with REG low, all but unchanged.
+
+| Model bench at tt | Clean | Shifter loads at 3 um | P2 pull-up on VDD |
+|---|---|---|---|
+| R_EQ | 10.447 kOhm | 11.538 kOhm | 10.445 kOhm |
+| GAIN | 2.851 | 2.853 | 2.851 |
+| C_EQ | 5.519 pF | 5.059 pF | 5.523 pF |
+| T_START | -11.9 ns | -0.8 ns | -11.9 ns |
+| Transistor rise time | 0.234 us | 0.273 us | 0.234 us |
+| Model rise error (model_agreement) | 5.78% | 1.08% | 5.78% |
+
+## Runs
+
+| Run | Command |
+|---|---|
+| Model bench, clean and on a copy with each slip | `signoff sim signoff/calboost.toml model --corner tt -j 1 --out build/m_clean`, and `--out build/m_fault` in each copy |
+| Cycle bench under the shifter slip | `signoff sim signoff/calboost.toml cycle --corner ss_cold -j 1` in a patched copy |
+| Fault check, one configuration for each new fault | `signoff run build/scratchN.toml --only faults -j 1`, on a copy of calboost.toml that holds only that fault |
+
+Each patched copy held the tracked files and the drawn core's GDS, with the patch applied by `patch -p1`. With -j 1 and a shared machine, the fault check's runs of the patched copy took 1892 s for the shifter slip (three cycle runs) and 1121 s for the P2 slip (three regulate runs stopped at 1.6 us), and each judged its row failed at the corners above. Run with --only faults, signoff then starts a run of the clean tree, which began with the wake bench. That part was stopped after its first wake runs, so neither check gave its own verdict. We expect a whole run, as in CI, to take the clean rows from its own spec check, as the fault times of earlier CI runs suggest.
