@@ -29,32 +29,32 @@ The figures below come from `signoff run signoff/calboost.toml` and `signoff run
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | View | Run (bench, conditions) |
 |---|---|---|---|---|---|---|
-| Rise time, enable to power-good | at most 1.0 us | 0.321 us | 0.405 us | 0.283 us | extracted core | wake, each corner at 1.08 V |
-| Output minus supply at 2 uA | at least 1.6 V | 1.963 V | 1.955 V | 1.957 V | extracted core | wake, each corner at 1.08 V |
-| Supply power | at most 0.3 mW | 0.176 mW | | | extracted core | wake, tt at 1.2 V and 27 C |
-| Largest oxide voltage | at most 3.0 V | 2.564 V | 2.657 V | 2.554 V | extracted core | stress, each corner at 1.32 V, two enables |
+| Rise time, enable to power-good | at most 1.0 us | 0.318 us | 0.390 us | 0.281 us | extracted core | wake, each corner at 1.08 V |
+| Output minus supply at 2 uA | at least 1.6 V | 1.964 V | 1.956 V | 1.958 V | extracted core | wake, each corner at 1.08 V |
+| Supply power | at most 0.3 mW | 0.183 mW | | | extracted core | wake, tt at 1.2 V and 27 C |
+| Largest oxide voltage | at most 3.0 V | 2.686 V | 2.685 V | 2.678 V | extracted core | stress, each corner at 1.32 V, two enables |
 | Power-good threshold, mean -3 sigma to mean +3 sigma | 2.4 to 2.6 V | 2.474 to 2.538 V | 2.475 to 2.539 V | 2.472 to 2.538 V | schematic (detector alone) | detector, 30 mismatch samples a corner |
-| Self-test count error | at most 1 | 0 (count 6) | 0 (count 10) | 0 (count 4) | extracted core | selftest, each corner |
+| Self-test count error | at most 1 | 0 (count 6) | 0 (count 9) | 0 (count 4) | extracted core | selftest, each corner |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle, each corner |
-| Supply settled to power-good | at most 1.0 us | 0.059 us | 0.332 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
-| Model rise time against transistors | at most 10% | 5.8% | 4.7% | 2.4% | model against extracted core | model, each corner at its own supply |
+| Supply settled to power-good | at most 1.0 us | 0.028 us | 0.271 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
+| Model rise time against transistors | at most 10% | 5.6% | 3.7% | 2.7% | model against extracted core | model, each corner at its own supply |
 | Sequencer bench failures | 0 | 0 of 377 checks | | | RTL and model in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
 | Worst slack, slow Liberty, 5% derate | at least 0 ns | 0.389 ns | | | stock flow | flow |
 | Worst slack, fast Liberty, 5% derate | at least 0 ns | 0.135 ns | | | stock flow | flow |
-| Rise time (stretch) | at most 0.5 us | 0.321 us | 0.405 us | 0.283 us | extracted core | wake, each corner at 1.08 V |
-| Wake energy (stretch) | at most 0.4 nJ | 0.182 nJ | | | extracted core | wake, tt at 1.2 V and 27 C |
+| Rise time (stretch) | at most 0.5 us | 0.318 us | 0.390 us | 0.281 us | extracted core | wake, each corner at 1.08 V |
+| Wake energy (stretch) | at most 0.4 nJ | 0.186 nJ | | | extracted core | wake, tt at 1.2 V and 27 C |
 
 The wake bench also prints figures that no row of the specification judges. They come from the same runs. The drive of a switch is the mean source-gate voltage over each of its windows (the higher channel terminal less the gate), least over the ten settled periods.
 
 | Figure | tt, 1.08 V | tt, 1.2 V | ss_cold, 1.08 V | ff_hot, 1.08 V |
 |---|---|---|---|---|
-| VBST, settled (2 VDD would be 2.16 or 2.4 V) | 1.898 V | 2.112 V | 1.761 V | 1.897 V |
-| Charge lost to the substrate pnp, enable to PG | 3.0% | 3.2% | 1.8% | 3.8% |
-| Least source-gate drive of S1, S2, S3 | 1.34, 1.19, 1.38 V | 1.48, 1.30, 1.53 V | 1.26, 1.12, 1.28 V | 1.31, 1.15, 1.38 V |
-| Least opening guard, P1 edge to window | 2.13 ns | 1.73 ns | 2.52 ns | 2.11 ns |
-| Least closing guard, window to P1 edge | 3.11 ns | 2.29 ns | 3.54 ns | 2.66 ns |
+| VBST, settled (2 VDD would be 2.16 or 2.4 V) | 2.004 V | 2.224 V | 2.000 V | 2.000 V |
+| Charge lost to the substrate pnp, enable to PG | 2.8% | 3.0% | 1.7% | 3.5% |
+| Least source-gate drive of S1, S2, S3 | 1.42, 1.26, 1.45 V | 1.55, 1.37, 1.60 V | 1.42, 1.28, 1.44 V | 1.38, 1.22, 1.45 V |
+| Least opening guard, P1 edge to window | 2.04 ns | 1.67 ns | 2.20 ns | 2.03 ns |
+| Least closing guard, window to P1 edge | 3.21 ns | 2.36 ns | 3.81 ns | 2.75 ns |
 | Least window width | 13.8 ns | 15.2 ns | 12.8 ns | 14.4 ns |
 
 Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt and 1.2 V, and 0.71, 0.69 and 1.20 V at ss_cold (schematic core, failure note on the gate reset). With the wells held at OUT the substrate took 11.2% of the wake charge at ff_hot and 1.08 V, over the plan's 10% bound. The well resistors brought it to the figures above (failure note on the substrate loss). The startup bench prints vbst_ready_us, the time from the supply settling to VBST passing 1.5 VDD: 0 us at tt and ff_hot (VBST was past it before the supply settled) and 0.147 us at ss_cold.
@@ -63,7 +63,7 @@ Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt a
 
 The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C, with the extracted core (`make doc-plots`). doc/datasheet.md has the curves at every corner, the model's curves, the pins and the self-test protocol for a designer who places calboost.
 
-Outside CI, `make crossings` runs each block's shortest bench, the regulate bench among them, at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner. Its last run finished at ss_hot and ff_hot_low, and every normal-mode row held there (rise time 0.394 and 0.283 us, output over supply at least 1.935 V, no cycle errors, threshold 2.503 to 2.504 V without mismatch). With REG high at ss_hot the level was 2.798 and 2.858 V at 1.08 and 1.32 V, the overshoot 2.877 V, the dip 4.78% and 2.92% and the ringing 9.8%, and at ff_hot_low 2.823 V at 1.08 V and an overshoot of 2.910 V on the wake alone. Two figures of that run stand out. At ss_hot and 1.08 V the output sat at 2.684 V after the step to 12 uA, below the level band, because the regulator is near its dropout there (PG stayed high). And the regulated supply power at the ff process, 27 C and 1.2 V was 0.326 mW, over the 0.3 mW that row reg_supply_power holds at tt (0.274 mW), and 0.310 mW at ss_hot and 1.32 V. That row, like the specification's supply power, is judged at tt only. The run's regulate point at ff_hot_low and 1.32 V, its runs at the passive corners and its stress crossing were stopped by the bench's 40-minute hang guard, or stopped unfinished, while 19 simulations shared the 8 cores, so they are not in the record.The passive corners and the stress crossing were last run before the regulated mode, when every row held (stress at ss_passive 2.603 V). `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.402 to 0.413 us, window at least 12.5 ns, guards at least 2.5 ns, switch drives at least 1.25, 1.10 and 1.27 V, and VBST 1.757 to 1.769 V. Its ten-sample regulate runs, at ss_cold and 1.08 V and at ff_hot and 1.32 V, were stopped unfinished too, and a second start of the ss_cold one was stopped before its end, so the regulated mode has no mismatch record yet. doc/crossings.md and doc/mismatch.md hold every figure with its command, failures too.
+Outside CI, `make crossings` runs each block's shortest bench, the regulate bench among them, at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner. Its last run finished at ss_hot and ff_hot_low, and every normal-mode row held there (rise time 0.394 and 0.283 us, output over supply at least 1.935 V, no cycle errors, threshold 2.503 to 2.504 V without mismatch). With REG high at ss_hot the level was 2.798 and 2.858 V at 1.08 and 1.32 V, the overshoot 2.877 V, the dip 4.78% and 2.92% and the ringing 9.8%, and at ff_hot_low 2.823 V at 1.08 V and an overshoot of 2.910 V on the wake alone. Two figures of that run stand out. At ss_hot and 1.08 V the output sat at 2.684 V after the step to 12 uA, below the level band, because the regulator is near its dropout there (PG stayed high). And the regulated supply power at the ff process, 27 C and 1.2 V was 0.326 mW, over the 0.3 mW that row reg_supply_power holds at tt (0.274 mW in that run's commit), and 0.310 mW at ss_hot and 1.32 V. That row, like the specification's supply power, is judged at tt only. The run's regulate point at ff_hot_low and 1.32 V, its runs at the passive corners and its stress crossing were stopped by the bench's 40-minute hang guard, or stopped unfinished, while 19 simulations shared the 8 cores, so they are not in the record. The passive corners and the stress crossing were last run before the regulated mode, when every row held (stress at ss_passive 2.603 V). `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.402 to 0.413 us, window at least 12.5 ns, guards at least 2.5 ns, switch drives at least 1.25, 1.10 and 1.27 V, and VBST 1.757 to 1.769 V. Its ten-sample regulate runs, at ss_cold and 1.08 V and at ff_hot and 1.32 V, were stopped unfinished too, and a second start of the ss_cold one was stopped before its end, so the regulated mode has no mismatch record yet. doc/crossings.md and doc/mismatch.md hold every figure with its command, failures too. Both records predate the booster's 3 pF flying capacitors. With them, the same ten-sample wake command at ss_cold (make mismatch's first run, run on its own) gave a rise time of 0.388 to 0.394 us, switch drives of at least 1.42, 1.26 and 1.44 V and VBST 1.9995 to 2.0009 V (failure note on the booster short of 2 VDD).
 
 ### Regulated mode
 
@@ -82,30 +82,30 @@ The regulated rows are the project's own, in `signoff/calboost.toml` beside the 
 
 | Row (calboost.toml) | Limit | tt | ss_cold | ff_hot | Run (bench, conditions) |
 |---|---|---|---|---|---|
-| reg_level, settled VOUT, period-averaged, 2 uA | 2.771 to 2.943 V | 2.818 V, 2.859 V | 2.792 V, 2.854 V | 2.823 V, 2.867 V | regulate, 1.08 V and 1.32 V |
-| reg_rise, enable to PG | at most 1.0 us | 0.334 us | 0.420 us | 0.308 us | regulate, 1.08 V |
+| reg_level, settled VOUT, period-averaged, 2 uA | 2.771 to 2.943 V | 2.818 V, 2.859 V | 2.794 V, 2.854 V | 2.822 V, 2.867 V | regulate, 1.08 V and 1.32 V |
+| reg_rise, enable to PG | at most 1.0 us | 0.329 us | 0.396 us | 0.303 us | regulate, 1.08 V |
 | reg_overshoot, highest VOUT from enable to the load step | at most 3.0 V | 2.884 V | 2.881 V | 2.910 V | regulate, 1.32 V |
 | reg_overshoot_wake, the same on the deck stopped at 1.6 us | at most 3.0 V | 2.884 V | 2.881 V | 2.910 V | regulate, 1.32 V, stop_at 1.6 us |
-| reg_load_step, dip of the period average after 2 to 12 uA | at most 5% | 3.30%, 2.23% | 3.52%, 2.55% | 3.08%, 2.23% | regulate, 1.08 V and 1.32 V |
+| reg_load_step, dip of the period average after 2 to 12 uA | at most 5% | 3.27%, 2.22% | 3.42%, 2.52% | 3.06%, 2.22% | regulate, 1.08 V and 1.32 V |
 | reg_load_step_pg, PG falls after its first rise | 0 | 0, 0 | 0, 0 | 0, 0 | regulate, 1.08 V and 1.32 V |
-| reg_ringing, overshoot after the step in percent of the dip | at most 30% | 7.2% | 7.3% | 5.7% | regulate, 1.32 V |
-| reg_oxide_stress, largest oxide voltage | at most 3.0 V | 2.671 V | 2.696 V | 2.546 V | regstress, 1.32 V: regulated wake, REG low and high again while enabled, disable |
-| reg_supply_power | at most 0.3 mW | 0.274 mW | | | regulate, tt, 1.2 V, 27 C |
+| reg_ringing, overshoot after the step in percent of the dip | at most 30% | 7.2% | 7.4% | 5.7% | regulate, 1.32 V |
+| reg_oxide_stress, largest oxide voltage | at most 3.0 V | 2.690 V | 2.699 V | 2.676 V | regstress, 1.32 V: regulated wake, REG low and high again while enabled, disable |
+| reg_supply_power | at most 0.3 mW | 0.280 mW | | | regulate, tt, 1.2 V, 27 C |
 | reg_trip_level, mean -3 sigma to mean +3 sigma | 2.771 to 2.943 V | 2.827 to 2.881 V | 2.812 to 2.865 V | 2.849 to 2.903 V | regtrip, 30 mismatch samples a corner (regulator and divider, schematic) |
 
 The regulate bench also prints figures that no row judges, from the same runs (1.08 V, 1.32 V):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VDRV, settled | 0.945 V, 0.828 V | 0.943 V, 0.829 V | 0.946 V, 0.833 V |
-| Drivers' mean current from VDRV | 53.4 uA, 49.1 uA | 51.3 uA, 45.1 uA | 57.5 uA, 51.8 uA |
-| Least source-gate drive of S1, S2, S3 at 1.08 V | 1.36, 1.17, 1.38 V | 1.28, 1.08, 1.28 V | 1.33, 1.15, 1.38 V |
-| Least source-gate drive of S1, S2, S3 at 1.32 V | 1.69, 1.39, 1.68 V | 1.68, 1.37, 1.66 V | 1.65, 1.40, 1.68 V |
-| Ripple of VOUT before the step | 16.6 mV, 18.6 mV | 31.6 mV, 12.1 mV | 17.8 mV, 20.3 mV |
+| VDRV, settled | 0.944 V, 0.828 V | 0.942 V, 0.829 V | 0.946 V, 0.833 V |
+| Drivers' mean current from VDRV | 53.5 uA, 49.1 uA | 51.4 uA, 45.1 uA | 57.6 uA, 52.0 uA |
+| Least source-gate drive of S1, S2, S3 at 1.08 V | 1.43, 1.24, 1.45 V | 1.44, 1.24, 1.44 V | 1.40, 1.22, 1.45 V |
+| Least source-gate drive of S1, S2, S3 at 1.32 V | 1.77, 1.47, 1.76 V | 1.76, 1.44, 1.75 V | 1.74, 1.49, 1.77 V |
+| Ripple of VOUT before the step | 17.1 mV, 19.0 mV | 31.2 mV, 12.2 mV | 18.1 mV, 20.7 mV |
 
 The overshoot leaves at least 90 mV to the 3.0 V limit, at ff_hot and 1.32 V. The error amplifier's open-loop gain from VFB to ctrl, loaded by the VDRV buffer, is 29.3 dB at tt and 30.9 and 27.5 to 27.7 dB over the samples at ss_cold and ff_hot (regtrip). Its 0 dB frequency moves from 1.0 to 5.8 MHz over the samples at ss_cold: above the zero at 530 kHz the gain flattens at about gm Rz, near 0 dB, so a small change of gm moves the crossing far. The loop's own crossover, with the pump in it, lies near 300 kHz (`make loop-gain`, doc/loop_gain.md: phase margins 90.4, 91.8 and 84.9 degrees and crossovers of 312, 291 and 320 kHz at tt, ss_cold and ff_hot, 1.32 V).
 
-With REG low every locked row holds. Against the CI run before the regulated mode, the rise time at 1.08 V went from 0.387, 0.486 and 0.326 us to 0.321, 0.405 and 0.283 us at tt, ss_cold and ff_hot (the detector's bottom speed-up capacitor was cut when VFB was added, which also took out a lag that the tap had before; failure note on the detector tap), and the largest oxide voltage from 2.575, 2.666 and 2.564 V to 2.564, 2.657 and 2.554 V.
+With REG low every locked row holds. Against the CI run before the regulated mode, the rise time at 1.08 V went from 0.387, 0.486 and 0.326 us to 0.321, 0.405 and 0.283 us at tt, ss_cold and ff_hot (the detector's bottom speed-up capacitor was cut when VFB was added, which also took out a lag that the tap had before; failure note on the detector tap), and the largest oxide voltage from 2.575, 2.666 and 2.564 V to 2.564, 2.657 and 2.554 V. The booster's larger flying capacitors and wider doubler NMOS then took VBST at ss_cold and 1.08 V from 1.761 to 2.000 V and the rise time to 0.318, 0.390 and 0.281 us, while the largest oxide voltage rose to 2.686, 2.685 and 2.678 V, on the window 13 driver's output pair (failure note on the booster short of 2 VDD).
 
 The regulate bench is a command bench (`python/regulate.py`): ngspice stops some runs of its deck with timestep too small at S1's substrate pnp, and which runs it stops moves with every setting, so a run that stops that way is run again from the start with the next settings, and the bench prints sim_attempt beside its figures (failure note on the regulate bench's timestep stall). In CI every run finished at its first attempt but ff_hot at 1.32 V, at its second. Load and line regulation at tt come from the same deck (`make regulation`, doc/regulation.md): VOUT is 2.818, 2.832 and 2.859 V at 1.08, 1.2 and 1.32 V, and at 1.2 V 2.832, 2.828 and 2.818 V at 2, 5 and 12 uA.
 
@@ -145,17 +145,17 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make records-from-run` | the model records, the regulated model record and the datasheet's pictures from a whole signoff run that has finished (`SIGNOFF_RUN`, by default `build/signoff/calboost`), without simulating again |
 | `make detector-mismatch` | the detector bench with 300 fixed-seed samples at each corner; writes `doc/detector_mismatch.md` |
 
-CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run on a clean clone took 105 minutes on 8 cores, far over the 30 minutes aimed at. signoff spent 5040 s on calboost's rows, 1234 s on its faults and 1360 s on the pump core's configuration. Summed over their runs, the regulate bench took 158 CPU minutes (ten runs of up to 28 minutes, the run at ff_hot and 1.32 V twice, after a timestep stall), the model bench 88, wake 81, the normal and regulated stress benches 73 and 71, cycle 36, startup 29, selftest 24, detector 23, regtrip 15 and idle 14. The run before it, on the regulated mode without the idle bench and the model's regulated loop, took 57 minutes, with 2636 s on calboost's rows. The same benches took about twice as long per run this time, and we have not found why. Before the regulated mode, CI took 33 minutes. Both configurations gave SIGNOFF PASS and every planted fault was caught. `signoff/pending` holds a 'tool:' row, the move of the circuit faults into the clock generator (design review R21), which is not built yet, and the regulated crossing and mismatch records, which were not run to the end. The planted faults, each a patch that signoff applies to a copy, are:
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run, on a clean clone of 443b6b4, took 106 minutes on 8 cores, far over the 30 minutes aimed at. signoff spent 4877 s on calboost's rows, 1439 s on its six faults and, beside them, 1184 s on the pump core's rows. Every row of both configurations passed and the pump core gave SIGNOFF PASS, but calboost gave SIGNOFF FAIL on its faults. Under the window shifter slip the cycle bench stopped at ff_hot with a timestep stall, which voided the function row at every corner, so the miss at ss_cold was not counted. The regulate bench, which reruns a stalled deck, stalled at ff_hot in every attempt under the same slip, so that fault stays aimed at the function row and is listed as a miss in `signoff/pending`. No CI has run since, and with that row calboost's run is expected to end SIGNOFF OPEN. The run before, on daefc84, took 105 minutes and passed, and the one before that 57 minutes. The same benches took about twice as long per run in the last two, and we have not found why. Before the regulated mode, CI took 33 minutes. `signoff/pending` holds a 'tool:' row, the shifter fault's miss, and the regulated crossing and mismatch records, which were not run to the end. The planted faults, each a patch that signoff applies to a copy, are:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/merged_switch_wells.patch` | S2 and S3 drawn in one n-well, which shorts their well nets W2 and W3 | LVS of the rebuilt core (calboost_pump_core.toml) |
 | `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold: none of the 90 detector runs finds its falling trip, so the row has no value |
-| `tests/faults/doubler_flying_cap_on_wrong_clock.patch` | the doubler's second flying capacitor copied from the first with only its top node renamed, so it hangs on BCLK instead of BCLK_B | row function at ss_cold and tt, where the cycle bench counts 2 errors each on patched copies (no PG within 1 us of either enable). The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
+| `tests/faults/doubler_flying_cap_on_wrong_clock.patch` | the doubler's second flying capacitor copied from the first with only its top node renamed, so it hangs on BCLK instead of BCLK_B | row function at ss_cold and tt, where the cycle bench counted 2 errors each in the last CI run's fault check (no PG within 1 us of either enable). The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
 | `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
-| `tests/faults/regulator_comp_cap_mistyped.patch` | the error amplifier's integrating capacitor typed 4.47 um wide for 44.7 um (0.3 pF for 3 pF) | row reg_overshoot_wake at every corner: 3.090, 3.085 and 3.136 V at tt, ss_cold and ff_hot, 1.32 V, where the design gives 2.884, 2.881 and 2.910 V |
-| `tests/faults/window_shifter_load_mistyped.patch` | the clock generator's window level shifter with both cross-coupled loads typed 3 um wide for 0.3 um, which moves the model's R_EQ at tt from 10.45 to 11.54 kOhm | row function at ss_cold, where no window opens and the cycle bench counts 2 errors on a patched copy |
-| `tests/faults/p2_pullup_on_vdd.patch` | the clock generator's P2 driver with its last pull-up on VDD instead of VDRV, which shows only with REG high | row reg_overshoot_wake: 3.157, 3.037 and 3.172 V at tt, ss_cold and ff_hot on patched copies, where the design gives 2.884, 2.881 and 2.910 V |
+| `tests/faults/regulator_comp_cap_mistyped.patch` | the error amplifier's integrating capacitor typed 4.47 um wide for 44.7 um (0.3 pF for 3 pF) | row reg_overshoot_wake at every corner: 3.089, 3.085 and 3.144 V at tt, ss_cold and ff_hot, 1.32 V, in the last CI run, where the design gives 2.884, 2.881 and 2.910 V |
+| `tests/faults/window_shifter_load_mistyped.patch` | the clock generator's window level shifter with both cross-coupled loads typed 3 um wide for 0.3 um, which moves the model's R_EQ at tt from 10.45 to 11.54 kOhm | not caught, listed in `signoff/pending`. The cycle bench counts 2 errors at ss_cold, where no window opens, but under this slip ngspice stops at ff_hot with a timestep stall in the cycle bench and in every attempt of the regulate bench, which voids the row (failure note on the clock generator's planted faults) |
+| `tests/faults/p2_pullup_on_vdd.patch` | the clock generator's P2 driver with its last pull-up on VDD instead of VDRV, which shows only with REG high | row reg_overshoot_wake: 3.157, 3.042 and 3.172 V at tt, ss_cold and ff_hot in the last CI run's fault check, where the design gives 2.884, 2.881 and 2.910 V |
 
 ## Repository
 

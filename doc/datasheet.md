@@ -51,26 +51,26 @@ The whole-circuit figures come from the CI run of `signoff run signoff/calboost.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| Rise time, enable to power-good, VDD 1.08 V | at most 1.0 us | 0.321 us | 0.405 us | 0.283 us | extracted core | wake |
-| Output minus supply at 2 uA, VDD 1.08 V | at least 1.6 V | 1.963 V | 1.955 V | 1.957 V | extracted core | wake |
-| Supply power, 1.2 V, 27 C | at most 0.3 mW | 0.176 mW | | | extracted core | wake |
-| Largest oxide voltage, 1.32 V | at most 3.0 V | 2.564 V | 2.657 V | 2.554 V | extracted core | stress, two enables |
+| Rise time, enable to power-good, VDD 1.08 V | at most 1.0 us | 0.318 us | 0.390 us | 0.281 us | extracted core | wake |
+| Output minus supply at 2 uA, VDD 1.08 V | at least 1.6 V | 1.964 V | 1.956 V | 1.958 V | extracted core | wake |
+| Supply power, 1.2 V, 27 C | at most 0.3 mW | 0.183 mW | | | extracted core | wake |
+| Largest oxide voltage, 1.32 V | at most 3.0 V | 2.686 V | 2.685 V | 2.678 V | extracted core | stress, two enables |
 | Power-good threshold, mean minus and plus 3 sigma | 2.4 to 2.6 V | 2.474 to 2.538 V | 2.475 to 2.539 V | 2.472 to 2.538 V | schematic | detector, 30 mismatch samples a corner |
-| Self-test count error | at most 1 cycle | 0 (count 6) | 0 (count 10) | 0 (count 4) | extracted core | selftest |
+| Self-test count error | at most 1 cycle | 0 (count 6) | 0 (count 9) | 0 (count 4) | extracted core | selftest |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle |
-| Supply settled to power-good | at most 1.0 us | 0.059 us | 0.332 us | 0 us | extracted core | startup |
-| Model rise time against the transistors | at most 10% | 5.8% | 4.7% | 2.4% | model and extracted core | model |
+| Supply settled to power-good | at most 1.0 us | 0.028 us | 0.271 us | 0 us | extracted core | startup |
+| Model rise time against the transistors | at most 10% | 5.6% | 3.7% | 2.7% | model and extracted core | model |
 | Sequencer bench failures | 0 | 0 of 377 checks | | | RTL in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | Routed sequencer, violations | 0 | 0 | | | stock flow | flow |
 | Worst slack, slow Liberty, 5% derate | at least 0 ns | 0.389 ns | | | stock flow | flow |
 | Worst slack, fast Liberty, 5% derate | at least 0 ns | 0.135 ns | | | stock flow | flow |
-| Rise time (stretch) | at most 0.5 us | 0.321 us | 0.405 us | 0.283 us | extracted core | wake |
-| Wake energy, 1.2 V, 27 C (stretch) | at most 0.4 nJ | 0.182 nJ | | | extracted core | wake |
-| Idle supply current, EN low, clock running (no bound) | | 1.51 uA | 0.66 uA | 16.0 uA | extracted core | idle |
-| Idle supply current, EN low, clock stopped (no bound) | | 0.31 uA | 0.020 uA | 15.7 uA | extracted core | idle |
+| Rise time (stretch) | at most 0.5 us | 0.318 us | 0.390 us | 0.281 us | extracted core | wake |
+| Wake energy, 1.2 V, 27 C (stretch) | at most 0.4 nJ | 0.186 nJ | | | extracted core | wake |
+| Idle supply current, EN low, clock running (no bound) | | 1.53 uA | 0.67 uA | 16.2 uA | extracted core | idle |
+| Idle supply current, EN low, clock stopped (no bound) | | 0.32 uA | 0.030 uA | 15.9 uA | extracted core | idle |
 
-The idle bench holds EN low at each corner's own supply, runs the clock for 2 us and then stops it low for 2 us, and averages the supply current over the last microsecond of each stretch. It takes the current from a transient, since a failed operating point would leave the latches metastable. At ff_hot nearly all of the 16 uA is leakage at 125 C, because stopping the clock removes only 0.3 uA of it.
+The idle bench holds EN low at each corner's own supply, runs the clock for 2 us and then stops it low for 2 us, and averages the supply current over the last microsecond of each stretch. It takes the current from a transient, since a failed operating point would leave the latches metastable. At ff_hot nearly all of the 16 uA is leakage at 125 C, because stopping the clock removes only 0.34 uA of it.
 
 The pump core measures 148.9 by 126.0 um (18,769 um2). The kit's DRC finds no error on it and LVS matches it uniquely with the schematic (`signoff run signoff/calboost_pump_core.toml`).
 
@@ -82,19 +82,19 @@ The figures come from the same CI run as the results above (regulate, regstress 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Output level | 2 uA, 1.08 and 1.32 V | 2.792 | 2.818, 2.859 | 2.867 | V | regulate |
+| Output level | 2 uA, 1.08 and 1.32 V | 2.794 | 2.818, 2.859 | 2.867 | V | regulate |
 | Trip level, mean -3 sigma to mean +3 sigma | divider and regulator alone, 30 mismatch samples | 2.812 | 2.827 to 2.881 | 2.903 | V | regtrip |
-| Enable to power-good | 1.08 V | 0.308 | 0.334 | 0.420 | us | regulate |
+| Enable to power-good | 1.08 V | 0.303 | 0.329 | 0.396 | us | regulate |
 | Highest VOUT, enable to load step | 1.32 V | 2.881 | 2.884 | 2.910 | V | regulate |
-| Load-step dip, 2 to 12 uA | 1.08 and 1.32 V | 2.23 | 3.30, 2.23 | 3.52 | % | regulate |
-| Overshoot after the step, of the dip | 1.32 V | 5.7 | 7.2 | 7.3 | % | regulate |
-| Level after the step, 12 uA | 1.08 V | 2.714 | 2.762 | 2.777 | V | regulate |
+| Load-step dip, 2 to 12 uA | 1.08 and 1.32 V | 2.22 | 3.27, 2.22 | 3.42 | % | regulate |
+| Overshoot after the step, of the dip | 1.32 V | 5.7 | 7.2 | 7.4 | % | regulate |
+| Level after the step, 12 uA | 1.08 V | 2.720 | 2.763 | 2.777 | V | regulate |
 | Loop phase margin | 1.32 V, behavioural pump | 84.9 | 90.4 | 91.8 | degrees | `make loop-gain` |
 | Loop crossover | 1.32 V, behavioural pump | 291 | 312 | 320 | kHz | `make loop-gain` |
-| VDRV, settled | 1.08 and 1.32 V | 0.828 | 0.945, 0.828 | 0.946 | V | regulate |
-| Supply power | 1.2 V, 27 C, 2 uA | | 0.274 | | mW | regulate |
-| Supply power, unjudged | 1.32 V, 2 uA | 0.297 | 0.325 | 0.444 | mW | regulate |
-| Largest oxide voltage | 1.32 V, wake, REG low and high again, disable | 2.546 | 2.671 | 2.696 | V | regstress |
+| VDRV, settled | 1.08 and 1.32 V | 0.828 | 0.944, 0.828 | 0.946 | V | regulate |
+| Supply power | 1.2 V, 27 C, 2 uA | | 0.280 | | mW | regulate |
+| Supply power, unjudged | 1.32 V, 2 uA | 0.304 | 0.333 | 0.453 | mW | regulate |
+| Largest oxide voltage | 1.32 V, wake, REG low and high again, disable | 2.676 | 2.690 | 2.699 | V | regstress |
 | Line regulation | tt, 2 uA, 1.08 to 1.32 V | | 0.17 | | V/V | `make regulation` |
 | Load regulation | tt, 1.2 V, 2 to 12 uA | | 1.3 | | mV/uA | `make regulation` |
 
@@ -102,13 +102,13 @@ At tt the level is 2.818, 2.832 and 2.859 V at 1.08, 1.2 and 1.32 V, and at 1.2 
 
 ### Limits of the mode
 
-At 1.08 V the regulator works near its dropout, because the plates need about 0.95 V of a 1.08 V supply. With 12 uA the output leaves the level band: after the 2 to 12 uA step it settles at 2.714 to 2.777 V at 1.08 V over the three corners, while PG stays high throughout (row reg_load_step_pg, every corner). At ss and 125 C (the crossing run, doc/crossings.md) it settled at 2.684 V. A load above 2 uA at the low supply should therefore be expected to pull VOUT below the band, toward the unregulated level less I R_EQ.
+At 1.08 V the regulator works near its dropout, because the plates need about 0.95 V of a 1.08 V supply. With 12 uA the output leaves the level band: after the 2 to 12 uA step it settles at 2.720 to 2.777 V at 1.08 V over the three corners, while PG stays high throughout (row reg_load_step_pg, every corner). At ss and 125 C (the crossing run, doc/crossings.md) it settled at 2.684 V. A load above 2 uA at the low supply should therefore be expected to pull VOUT below the band, toward the unregulated level less I R_EQ.
 
 When REG rises with the pump settled at its unregulated level (3.7 V at 1.32 V), the loop takes over at once, because VOUT is already past the approach trip, and VDRV falls until VOUT comes down to VREG with the pump's time constant. When REG falls, the bypass restores full amplitude and VOUT rises to its unregulated level. The regstress bench runs both edges while enabled at 1.32 V and judges the oxide voltages through them. No row judges PG through a REG change yet.
 
 ## Main curves
 
-The wake, the model's curves and the regulated load step come from the CI run of daefc84 on a clean clone (`signoff run signoff/calboost.toml`), drawn by `make records-from-run` with that run's folder. That commit has the booster of the section Known limits, before its flying capacitors grew.
+The wake, the model's curves and the regulated load step come from the last CI run, on a clean clone of 443b6b4 (`signoff run signoff/calboost.toml`), drawn by `make records-from-run` with that run's folder.
 
 ![VOUT and PG waking at the three corners](wake_corners.png)
 
@@ -152,21 +152,21 @@ The model bench (`python/model.py`) fits the parameters at each corner from thre
 2. A pump run (`bench/model_pump.sp`, the whole circuit with the extracted core) enables the pump, steps the load by 10 uA at 1.8 us and disables it at 2.8 us. The settled level V_inf, tau and the time origin come from a least-squares fit of the exponential to the rise from 10% of its level on (`python/model_fit.py`). The output resistance is the drop across the load step, with the level after the step fitted with the same tau. R_EQ is that resistance with the divider taken out, C_EQ is tau over it less C_LOAD, and GAIN follows from V_inf, R_EQ and the load. R_DISCHARGE comes from the time to fall to 1/e after the disable.
 3. The detector runs again (`bench/model_detector.sp`), enabled at the wake's moment and driven by the fitted edge, and its delay from the threshold crossing to PG is T_PG. On a real wake edge the comparator sees little overdrive, so this delay is several times the one on a 200 mV step (failure note on the model's detector delay).
 
-The parameters below come from the model bench of the CI run of daefc84 on a clean clone.
+The parameters below come from the model bench of the last CI run, on a clean clone of 443b6b4.
 
 | Parameter | tt, 1.2 V | ss_cold, 1.08 V | ff_hot, 1.32 V |
 |---|---|---|---|
-| GAIN | 2.851 | 2.852 | 2.846 |
-| R_EQ | 10.45 kOhm | 12.49 kOhm | 9.62 kOhm |
-| C_EQ | 5.52 pF | 5.13 pF | 6.16 pF |
-| T_START | -11.9 ns | 10.9 ns | -22.9 ns |
+| GAIN | 2.851 | 2.849 | 2.847 |
+| R_EQ | 10.40 kOhm | 11.94 kOhm | 9.58 kOhm |
+| C_EQ | 5.54 pF | 4.84 pF | 6.18 pF |
+| T_START | -12.0 ns | 12.7 ns | -23.1 ns |
 | PG_RISE, PG_FALL | 2.504, 2.445 V | 2.505, 2.468 V | 2.504, 2.406 V |
-| T_PG | 42.2 ns | 86.7 ns | 26.7 ns |
+| T_PG | 42.2 ns | 85.4 ns | 26.7 ns |
 | R_DIVIDER | 2.07 MOhm | 3.01 MOhm | 1.24 MOhm |
-| R_DISCHARGE | 12.3 kOhm | 18.8 kOhm | 10.6 kOhm |
-| Model rise time | 0.248 us | 0.424 us | 0.177 us |
-| Transistor rise time | 0.234 us | 0.405 us | 0.181 us |
-| Error | 5.8% | 4.7% | 2.4% |
+| R_DISCHARGE | 12.3 kOhm | 19.1 kOhm | 10.5 kOhm |
+| Model rise time | 0.247 us | 0.405 us | 0.176 us |
+| Transistor rise time | 0.234 us | 0.390 us | 0.181 us |
+| Error | 5.6% | 3.7% | 2.7% |
 
 For comparison, N / (C f) with N = 2, C = 8 pF and f = 25 MHz gives 10 kOhm, and the book's C_TOT / 3 gives 5.3 pF. A negative T_START means that the output starts faster than the exponential, because the pump nodes are precharged near VDD while idle and share their charge with VOUT at the enable. The model applies it as a head start.
 
@@ -188,20 +188,20 @@ The model keeps C_C's voltage as its state and steps it exactly over each nanose
 | C_C, R_Z | 3 pF, 100 kOhm | 3 pF, 100 kOhm | 3 pF, 100 kOhm |
 | APPROACH | 70 mV at VFB | 70 mV at VFB | 70 mV at VFB |
 
-`make records-from-run` (or `make model-regulated`, which simulates afresh) runs the model through the regulate bench's scenario and compares it with the transistors' regulate runs at 1.08 and 1.32 V (doc/model_regulated.md). From the CI run of daefc84:
+`make records-from-run` (or `make model-regulated`, which simulates afresh) runs the model through the regulate bench's scenario and compares it with the transistors' regulate runs at 1.08 and 1.32 V (doc/model_regulated.md). From the same CI run:
 
 | Corner | VDD | Model VOUT | Transistor VOUT | Model dip | Transistor dip |
 |---|---|---|---|---|---|
-| tt | 1.08 V | 2.804 V | 2.818 V | 1.53% | 3.30% |
-| tt | 1.32 V | 2.837 V | 2.859 V | 1.82% | 2.23% |
-| ss_cold | 1.08 V | 2.802 V | 2.792 V | 1.77% | 3.52% |
-| ss_cold | 1.32 V | 2.837 V | 2.854 V | 2.17% | 2.55% |
-| ff_hot | 1.08 V | 2.804 V | 2.823 V | 1.44% | 3.08% |
-| ff_hot | 1.32 V | 2.837 V | 2.867 V | 1.69% | 2.23% |
+| tt | 1.08 V | 2.804 V | 2.818 V | 1.53% | 3.27% |
+| tt | 1.32 V | 2.837 V | 2.859 V | 1.82% | 2.22% |
+| ss_cold | 1.08 V | 2.803 V | 2.794 V | 1.71% | 3.42% |
+| ss_cold | 1.32 V | 2.837 V | 2.854 V | 2.08% | 2.52% |
+| ff_hot | 1.08 V | 2.804 V | 2.823 V | 1.43% | 3.06% |
+| ff_hot | 1.32 V | 2.837 V | 2.867 V | 1.68% | 2.22% |
 
 The level agrees within 31 mV, about 1%, and the model stays below the transistors at every point but ss_cold at 1.08 V. The model's level moves 33 mV from 1.08 to 1.32 V against 41 mV in the transistors. The model leaves out the amplifier's mirror offset, which we expect accounts for most of the rest (section Regulated mode above). At 1.32 V the model's dip is within 0.6 points. At 1.08 V it is about half the transistors'. We put this down to the dropout there: VDRV settles at 0.94 V of a 1.08 V supply, and the model's VDRV may rise all the way to VDD after the step, while the regulator's buffer runs out of headroom first. No run has separated that from other causes. Use the model for the level and the slow dynamics, and the transistors for load steps at the low supply.
 
-The model's long records are in doc/model_records.md, with REG low and high: supply sweeps from 1.08 to 1.32 V, a load step from 0 to 20 uA and back over 110 us (REG low), steps from 2 to 12 uA and back, each held 50 us (REG high), and a rail enabled and disabled every few microseconds for 1 ms. With REG high the model holds 2.817 to 2.843 V over the whole supply range at every corner, dips 1.8 to 2.35% on the 12 uA step at each corner's own supply and returns to its level, and none of the 200 regulated cycles misses at any corner.
+The model's long records are in doc/model_records.md, with REG low and high: supply sweeps from 1.08 to 1.32 V, a load step from 0 to 20 uA and back over 110 us (REG low), steps from 2 to 12 uA and back, each held 50 us (REG high), and a rail enabled and disabled every few microseconds for 1 ms. With REG high the model holds 2.817 to 2.843 V over the whole supply range at every corner, dips 1.8 to 2.3% on the 12 uA step at each corner's own supply and returns to its level, and none of the 200 regulated cycles misses at any corner.
 
 ## Self-test
 
@@ -216,7 +216,7 @@ With TEST high, a rising edge on the sequencer's en starts one test. The request
 | SEQ_ENABLE low, done high | first bit + 9 |
 | SEQ_DISCHARGE high | first bit + 10 |
 
-pass is 1 when the count lies within window_low to window_high inclusive. A count of 255 is a timeout, about 10.2 us at 25 MHz, and shifts out pass 0 with done still raised. A second request while a test runs is ignored, and TEST low returns the sequencer to idle at once. In the transistor runs the counts were 7 at tt, 12 at ss_cold and 5 at ff_hot, so a window of 3 to 25 passes a healthy pump with margin at every corner.
+pass is 1 when the count lies within window_low to window_high inclusive. A count of 255 is a timeout, about 10.2 us at 25 MHz, and shifts out pass 0 with done still raised. A second request while a test runs is ignored, and TEST low returns the sequencer to idle at once. In the transistor runs of the last CI run the counts were 6 at tt, 9 at ss_cold and 4 at ff_hot, so a window of 3 to 25 passes a healthy pump with margin at every corner.
 
 ## Known limits
 

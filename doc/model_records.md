@@ -12,9 +12,9 @@ None.
 
 | Corner | Model run | Parameter file | VDD (V) | Model run's rows, as signoff printed them |
 |---|---|---|---|---|
-| tt | `build/ci_daefc84/calboost` | `build/ci_daefc84/calboost/spec/model/tt/model_parameters.json` | 1.2 | model_agreement met in the signoff run |
-| ss_cold | `build/ci_daefc84/calboost` | `build/ci_daefc84/calboost/spec/model/ss_cold/model_parameters.json` | 1.08 | model_agreement met in the signoff run |
-| ff_hot | `build/ci_daefc84/calboost` | `build/ci_daefc84/calboost/spec/model/ff_hot/model_parameters.json` | 1.32 | model_agreement met in the signoff run |
+| tt | `build/signoff/calboost` | `build/signoff/calboost/spec/model/tt/model_parameters.json` | 1.2 | model_agreement met in the signoff run |
+| ss_cold | `build/signoff/calboost` | `build/signoff/calboost/spec/model/ss_cold/model_parameters.json` | 1.08 | model_agreement met in the signoff run |
+| ff_hot | `build/signoff/calboost` | `build/signoff/calboost/spec/model/ff_hot/model_parameters.json` | 1.32 | model_agreement met in the signoff run |
 
 Commands, in the order they ran:
 
@@ -22,17 +22,17 @@ tt:
 
 ```
 signoff run signoff/calboost.toml
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85098751 -Pcalboost_model_records.R_EQ=10446.4846 -Pcalboost_model_records.C_EQ=5.51912724e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12304.1848 -Pcalboost_model_records.T_START=-1.18594169e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.22252e-08 -o build/model_records/tt/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85113225 -Pcalboost_model_records.R_EQ=10400.5358 -Pcalboost_model_records.C_EQ=5.53813811e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12269.2169 -Pcalboost_model_records.T_START=-1.20361443e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.21628e-08 -o build/model_records/tt/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/tt/supply.vvp +out=build/model_records/tt
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85098751 -Pcalboost_model_records.R_EQ=10446.4846 -Pcalboost_model_records.C_EQ=5.51912724e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12304.1848 -Pcalboost_model_records.T_START=-1.18594169e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.22252e-08 -o build/model_records/tt/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85113225 -Pcalboost_model_records.R_EQ=10400.5358 -Pcalboost_model_records.C_EQ=5.53813811e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12269.2169 -Pcalboost_model_records.T_START=-1.20361443e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.21628e-08 -o build/model_records/tt/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/tt/load_step.vvp +out=build/model_records/tt
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85098751 -Pcalboost_model_records.R_EQ=10446.4846 -Pcalboost_model_records.C_EQ=5.51912724e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12304.1848 -Pcalboost_model_records.T_START=-1.18594169e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.22252e-08 -o build/model_records/tt/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85113225 -Pcalboost_model_records.R_EQ=10400.5358 -Pcalboost_model_records.C_EQ=5.53813811e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12269.2169 -Pcalboost_model_records.T_START=-1.20361443e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.21628e-08 -o build/model_records/tt/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/tt/duty_cycle.vvp +out=build/model_records/tt
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85098751 -Pcalboost_model_records.R_EQ=10446.4846 -Pcalboost_model_records.C_EQ=5.51912724e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12304.1848 -Pcalboost_model_records.T_START=-1.18594169e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.22252e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_records/tt/regulated/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85113225 -Pcalboost_model_records.R_EQ=10400.5358 -Pcalboost_model_records.C_EQ=5.53813811e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12269.2169 -Pcalboost_model_records.T_START=-1.20361443e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.21628e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_records/tt/regulated/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/tt/regulated/supply.vvp +out=build/model_records/tt/regulated
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_steps"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85098751 -Pcalboost_model_records.R_EQ=10446.4846 -Pcalboost_model_records.C_EQ=5.51912724e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12304.1848 -Pcalboost_model_records.T_START=-1.18594169e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.22252e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_records/tt/regulated/load_steps.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_steps"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85113225 -Pcalboost_model_records.R_EQ=10400.5358 -Pcalboost_model_records.C_EQ=5.53813811e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12269.2169 -Pcalboost_model_records.T_START=-1.20361443e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.21628e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_records/tt/regulated/load_steps.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/tt/regulated/load_steps.vvp +out=build/model_records/tt/regulated
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85098751 -Pcalboost_model_records.R_EQ=10446.4846 -Pcalboost_model_records.C_EQ=5.51912724e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12304.1848 -Pcalboost_model_records.T_START=-1.18594169e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.22252e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_records/tt/regulated/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.2 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85113225 -Pcalboost_model_records.R_EQ=10400.5358 -Pcalboost_model_records.C_EQ=5.53813811e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12269.2169 -Pcalboost_model_records.T_START=-1.20361443e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.21628e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_records/tt/regulated/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/tt/regulated/duty_cycle.vvp +out=build/model_records/tt/regulated
 ```
 
@@ -40,17 +40,17 @@ ss_cold:
 
 ```
 signoff run signoff/calboost.toml
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85155869 -Pcalboost_model_records.R_EQ=12489.0809 -Pcalboost_model_records.C_EQ=5.12839448e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=18779.423 -Pcalboost_model_records.T_START=1.08982363e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.66811e-08 -o build/model_records/ss_cold/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84928874 -Pcalboost_model_records.R_EQ=11936.8168 -Pcalboost_model_records.C_EQ=4.84275771e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=19064.6536 -Pcalboost_model_records.T_START=1.27441944e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.54077e-08 -o build/model_records/ss_cold/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ss_cold/supply.vvp +out=build/model_records/ss_cold
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85155869 -Pcalboost_model_records.R_EQ=12489.0809 -Pcalboost_model_records.C_EQ=5.12839448e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=18779.423 -Pcalboost_model_records.T_START=1.08982363e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.66811e-08 -o build/model_records/ss_cold/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84928874 -Pcalboost_model_records.R_EQ=11936.8168 -Pcalboost_model_records.C_EQ=4.84275771e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=19064.6536 -Pcalboost_model_records.T_START=1.27441944e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.54077e-08 -o build/model_records/ss_cold/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ss_cold/load_step.vvp +out=build/model_records/ss_cold
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85155869 -Pcalboost_model_records.R_EQ=12489.0809 -Pcalboost_model_records.C_EQ=5.12839448e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=18779.423 -Pcalboost_model_records.T_START=1.08982363e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.66811e-08 -o build/model_records/ss_cold/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84928874 -Pcalboost_model_records.R_EQ=11936.8168 -Pcalboost_model_records.C_EQ=4.84275771e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=19064.6536 -Pcalboost_model_records.T_START=1.27441944e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.54077e-08 -o build/model_records/ss_cold/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ss_cold/duty_cycle.vvp +out=build/model_records/ss_cold
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85155869 -Pcalboost_model_records.R_EQ=12489.0809 -Pcalboost_model_records.C_EQ=5.12839448e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=18779.423 -Pcalboost_model_records.T_START=1.08982363e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.66811e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_records/ss_cold/regulated/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84928874 -Pcalboost_model_records.R_EQ=11936.8168 -Pcalboost_model_records.C_EQ=4.84275771e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=19064.6536 -Pcalboost_model_records.T_START=1.27441944e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.54077e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_records/ss_cold/regulated/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ss_cold/regulated/supply.vvp +out=build/model_records/ss_cold/regulated
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_steps"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85155869 -Pcalboost_model_records.R_EQ=12489.0809 -Pcalboost_model_records.C_EQ=5.12839448e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=18779.423 -Pcalboost_model_records.T_START=1.08982363e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.66811e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_records/ss_cold/regulated/load_steps.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_steps"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84928874 -Pcalboost_model_records.R_EQ=11936.8168 -Pcalboost_model_records.C_EQ=4.84275771e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=19064.6536 -Pcalboost_model_records.T_START=1.27441944e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.54077e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_records/ss_cold/regulated/load_steps.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ss_cold/regulated/load_steps.vvp +out=build/model_records/ss_cold/regulated
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85155869 -Pcalboost_model_records.R_EQ=12489.0809 -Pcalboost_model_records.C_EQ=5.12839448e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=18779.423 -Pcalboost_model_records.T_START=1.08982363e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.66811e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_records/ss_cold/regulated/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84928874 -Pcalboost_model_records.R_EQ=11936.8168 -Pcalboost_model_records.C_EQ=4.84275771e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=19064.6536 -Pcalboost_model_records.T_START=1.27441944e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.54077e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_records/ss_cold/regulated/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ss_cold/regulated/duty_cycle.vvp +out=build/model_records/ss_cold/regulated
 ```
 
@@ -58,17 +58,17 @@ ff_hot:
 
 ```
 signoff run signoff/calboost.toml
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84632153 -Pcalboost_model_records.R_EQ=9615.39268 -Pcalboost_model_records.C_EQ=6.15723614e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10550.9331 -Pcalboost_model_records.T_START=-2.28641702e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66895e-08 -o build/model_records/ff_hot/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8465756 -Pcalboost_model_records.R_EQ=9578.25713 -Pcalboost_model_records.C_EQ=6.17634818e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10526.4677 -Pcalboost_model_records.T_START=-2.30873542e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66548e-08 -o build/model_records/ff_hot/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ff_hot/supply.vvp +out=build/model_records/ff_hot
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84632153 -Pcalboost_model_records.R_EQ=9615.39268 -Pcalboost_model_records.C_EQ=6.15723614e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10550.9331 -Pcalboost_model_records.T_START=-2.28641702e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66895e-08 -o build/model_records/ff_hot/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_step"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8465756 -Pcalboost_model_records.R_EQ=9578.25713 -Pcalboost_model_records.C_EQ=6.17634818e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10526.4677 -Pcalboost_model_records.T_START=-2.30873542e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66548e-08 -o build/model_records/ff_hot/load_step.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ff_hot/load_step.vvp +out=build/model_records/ff_hot
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84632153 -Pcalboost_model_records.R_EQ=9615.39268 -Pcalboost_model_records.C_EQ=6.15723614e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10550.9331 -Pcalboost_model_records.T_START=-2.28641702e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66895e-08 -o build/model_records/ff_hot/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8465756 -Pcalboost_model_records.R_EQ=9578.25713 -Pcalboost_model_records.C_EQ=6.17634818e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10526.4677 -Pcalboost_model_records.T_START=-2.30873542e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66548e-08 -o build/model_records/ff_hot/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ff_hot/duty_cycle.vvp +out=build/model_records/ff_hot
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84632153 -Pcalboost_model_records.R_EQ=9615.39268 -Pcalboost_model_records.C_EQ=6.15723614e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10550.9331 -Pcalboost_model_records.T_START=-2.28641702e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66895e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_records/ff_hot/regulated/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="supply"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8465756 -Pcalboost_model_records.R_EQ=9578.25713 -Pcalboost_model_records.C_EQ=6.17634818e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10526.4677 -Pcalboost_model_records.T_START=-2.30873542e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66548e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_records/ff_hot/regulated/supply.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ff_hot/regulated/supply.vvp +out=build/model_records/ff_hot/regulated
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_steps"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84632153 -Pcalboost_model_records.R_EQ=9615.39268 -Pcalboost_model_records.C_EQ=6.15723614e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10550.9331 -Pcalboost_model_records.T_START=-2.28641702e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66895e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_records/ff_hot/regulated/load_steps.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="load_steps"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8465756 -Pcalboost_model_records.R_EQ=9578.25713 -Pcalboost_model_records.C_EQ=6.17634818e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10526.4677 -Pcalboost_model_records.T_START=-2.30873542e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66548e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_records/ff_hot/regulated/load_steps.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ff_hot/regulated/load_steps.vvp +out=build/model_records/ff_hot/regulated
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84632153 -Pcalboost_model_records.R_EQ=9615.39268 -Pcalboost_model_records.C_EQ=6.15723614e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10550.9331 -Pcalboost_model_records.T_START=-2.28641702e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66895e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_records/ff_hot/regulated/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="duty_cycle"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8465756 -Pcalboost_model_records.R_EQ=9578.25713 -Pcalboost_model_records.C_EQ=6.17634818e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10526.4677 -Pcalboost_model_records.T_START=-2.30873542e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66548e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_records/ff_hot/regulated/duty_cycle.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_records/ff_hot/regulated/duty_cycle.vvp +out=build/model_records/ff_hot/regulated
 ```
 
@@ -78,19 +78,19 @@ Each VDD wakes for 3 us at the corner's fitted parameters and a 2 uA load, enabl
 
 | VDD (V) | tt rise (us) | tt VOUT (V) | tt VOUT - VDD (V) | ss_cold rise (us) | ss_cold VOUT (V) | ss_cold VOUT - VDD (V) | ff_hot rise (us) | ff_hot VOUT (V) | ff_hot VOUT - VDD (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1.08 | 0.3097 | 3.043 | 1.963 | 0.4242 | 3.042 | 1.962 | 0.2732 | 3.031 | 1.951 |
-| 1.10 | 0.2967 | 3.1 | 2 | 0.4082 | 3.099 | 1.999 | 0.2602 | 3.088 | 1.988 |
-| 1.12 | 0.2847 | 3.156 | 2.036 | 0.3952 | 3.156 | 2.036 | 0.2492 | 3.144 | 2.024 |
-| 1.14 | 0.2737 | 3.213 | 2.073 | 0.3822 | 3.212 | 2.072 | 0.2382 | 3.201 | 2.061 |
-| 1.16 | 0.2647 | 3.27 | 2.11 | 0.3712 | 3.269 | 2.109 | 0.2292 | 3.257 | 2.097 |
-| 1.18 | 0.2557 | 3.327 | 2.147 | 0.3612 | 3.326 | 2.146 | 0.2212 | 3.314 | 2.134 |
-| 1.20 | 0.2477 | 3.383 | 2.183 | 0.3512 | 3.383 | 2.183 | 0.2132 | 3.37 | 2.17 |
-| 1.22 | 0.2407 | 3.44 | 2.22 | 0.3432 | 3.44 | 2.22 | 0.2062 | 3.427 | 2.207 |
-| 1.24 | 0.2337 | 3.497 | 2.257 | 0.3352 | 3.496 | 2.256 | 0.1992 | 3.483 | 2.243 |
-| 1.26 | 0.2267 | 3.553 | 2.293 | 0.3272 | 3.553 | 2.293 | 0.1932 | 3.54 | 2.28 |
-| 1.28 | 0.2207 | 3.61 | 2.33 | 0.3202 | 3.61 | 2.33 | 0.1872 | 3.596 | 2.316 |
-| 1.30 | 0.2157 | 3.667 | 2.367 | 0.3142 | 3.667 | 2.367 | 0.1822 | 3.653 | 2.353 |
-| 1.32 | 0.2107 | 3.724 | 2.404 | 0.3082 | 3.724 | 2.404 | 0.1772 | 3.709 | 2.389 |
+| 1.08 | 0.3087 | 3.043 | 1.963 | 0.4049 | 3.041 | 1.961 | 0.2722 | 3.032 | 1.952 |
+| 1.10 | 0.2957 | 3.1 | 2 | 0.3899 | 3.098 | 1.998 | 0.2592 | 3.088 | 1.988 |
+| 1.12 | 0.2837 | 3.157 | 2.037 | 0.3769 | 3.155 | 2.035 | 0.2482 | 3.145 | 2.025 |
+| 1.14 | 0.2727 | 3.213 | 2.073 | 0.3659 | 3.212 | 2.072 | 0.2382 | 3.201 | 2.061 |
+| 1.16 | 0.2637 | 3.27 | 2.11 | 0.3549 | 3.268 | 2.108 | 0.2282 | 3.258 | 2.098 |
+| 1.18 | 0.2547 | 3.327 | 2.147 | 0.3459 | 3.325 | 2.145 | 0.2202 | 3.314 | 2.134 |
+| 1.20 | 0.2467 | 3.384 | 2.184 | 0.3369 | 3.382 | 2.182 | 0.2122 | 3.371 | 2.171 |
+| 1.22 | 0.2397 | 3.44 | 2.22 | 0.3289 | 3.439 | 2.219 | 0.2052 | 3.427 | 2.207 |
+| 1.24 | 0.2327 | 3.497 | 2.257 | 0.3209 | 3.495 | 2.255 | 0.1982 | 3.484 | 2.244 |
+| 1.26 | 0.2257 | 3.554 | 2.294 | 0.3139 | 3.552 | 2.292 | 0.1922 | 3.54 | 2.28 |
+| 1.28 | 0.2207 | 3.611 | 2.331 | 0.3079 | 3.609 | 2.329 | 0.1862 | 3.597 | 2.317 |
+| 1.30 | 0.2147 | 3.667 | 2.367 | 0.3009 | 3.666 | 2.366 | 0.1812 | 3.653 | 2.353 |
+| 1.32 | 0.2097 | 3.724 | 2.404 | 0.2959 | 3.722 | 2.402 | 0.1762 | 3.71 | 2.39 |
 
 ## Load step
 
@@ -98,9 +98,9 @@ Enable at 110 ns with no load, 20 uA from 30 to 70 us, none again to 110 us, at 
 
 | Corner | VDD (V) | Rise (us) | VOUT at 0 (V) | VOUT at 20 uA (V) | Least VOUT at 20 uA (V) | VOUT at 0 after (V) | PG after it first rose |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 | 0.2447 | 3.404 | 3.196 | 3.196 | 3.404 | stayed high |
-| ss_cold | 1.08 | 0.4172 | 3.067 | 2.818 | 2.818 | 3.067 | stayed high |
-| ff_hot | 1.32 | 0.1752 | 3.728 | 3.537 | 3.537 | 3.728 | stayed high |
+| tt | 1.2 | 0.2437 | 3.404 | 3.197 | 3.197 | 3.404 | stayed high |
+| ss_cold | 1.08 | 0.3979 | 3.065 | 2.827 | 2.827 | 3.065 | stayed high |
+| ff_hot | 1.32 | 0.1752 | 3.729 | 3.539 | 3.539 | 3.729 | stayed high |
 
 ## Duty-cycled rail
 
@@ -108,9 +108,9 @@ Enabled for 3 us and disabled for 2 us, 200 cycles over 1 ms, at the corner's VD
 
 | Corner | VDD (V) | Cycles | Worst rise (us) | Longest PG fall (ns) | Greatest VOUT at the next enable (V) | Cycles missed |
 |---|---|---|---|---|---|---|
-| tt | 1.2 | 200 | 0.2477 | 0 | 2.25e-06 | 0 |
-| ss_cold | 1.08 | 200 | 0.4242 | 0 | 0.000106 | 0 |
-| ff_hot | 1.32 | 200 | 0.1772 | 0 | 7e-07 | 0 |
+| tt | 1.2 | 200 | 0.2467 | 0 | 2.22e-06 | 0 |
+| ss_cold | 1.08 | 200 | 0.4049 | 0 | 9.56e-05 | 0 |
+| ff_hot | 1.32 | 200 | 0.1762 | 0 | 6.93e-07 | 0 |
 
 ## Regulated mode
 
@@ -130,19 +130,19 @@ Each VDD wakes for 3 us as in normal mode. VOUT and VDRV are the means of the la
 
 | VDD (V) | tt rise (us) | tt VOUT (V) | tt peak (V) | tt VDRV (V) | ss_cold rise (us) | ss_cold VOUT (V) | ss_cold peak (V) | ss_cold VDRV (V) | ff_hot rise (us) | ff_hot VOUT (V) | ff_hot peak (V) | ff_hot VDRV (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1.08 | 0.3097 | 2.819 | 2.822 | 0.9597 | 0.4242 | 2.821 | 2.824 | 0.962 | 0.2732 | 2.817 | 2.819 | 0.964 |
-| 1.10 | 0.2967 | 2.821 | 2.823 | 0.9499 | 0.4082 | 2.823 | 2.826 | 0.9522 | 0.2602 | 2.819 | 2.821 | 0.9542 |
-| 1.12 | 0.2847 | 2.823 | 2.825 | 0.9401 | 0.3952 | 2.825 | 2.828 | 0.9423 | 0.2492 | 2.821 | 2.823 | 0.9444 |
-| 1.14 | 0.2737 | 2.825 | 2.827 | 0.9303 | 0.3822 | 2.827 | 2.83 | 0.9324 | 0.2382 | 2.823 | 2.825 | 0.9346 |
-| 1.16 | 0.2647 | 2.827 | 2.829 | 0.9204 | 0.3712 | 2.829 | 2.831 | 0.9225 | 0.2292 | 2.825 | 2.827 | 0.9249 |
-| 1.18 | 0.2557 | 2.829 | 2.831 | 0.9106 | 0.3612 | 2.831 | 2.833 | 0.9126 | 0.2212 | 2.827 | 2.829 | 0.9151 |
-| 1.20 | 0.2477 | 2.831 | 2.832 | 0.9007 | 0.3512 | 2.832 | 2.835 | 0.9027 | 0.2132 | 2.829 | 2.83 | 0.9053 |
-| 1.22 | 0.2407 | 2.832 | 2.834 | 0.8909 | 0.3432 | 2.834 | 2.836 | 0.8927 | 0.2062 | 2.831 | 2.832 | 0.8955 |
-| 1.24 | 0.2337 | 2.834 | 2.836 | 0.881 | 0.3352 | 2.836 | 2.838 | 0.8828 | 0.1992 | 2.833 | 2.834 | 0.8857 |
-| 1.26 | 0.2267 | 2.836 | 2.837 | 0.8711 | 0.3272 | 2.838 | 2.839 | 0.8728 | 0.1932 | 2.835 | 2.836 | 0.8758 |
-| 1.28 | 0.2207 | 2.838 | 2.839 | 0.8612 | 0.3202 | 2.839 | 2.841 | 0.8628 | 0.1872 | 2.837 | 2.838 | 0.866 |
-| 1.30 | 0.2157 | 2.84 | 2.841 | 0.8513 | 0.3142 | 2.841 | 2.842 | 0.8528 | 0.1822 | 2.839 | 2.84 | 0.8562 |
-| 1.32 | 0.2107 | 2.841 | 2.842 | 0.8414 | 0.3082 | 2.843 | 2.844 | 0.8428 | 0.1772 | 2.841 | 2.841 | 0.8463 |
+| 1.08 | 0.3087 | 2.819 | 2.822 | 0.9596 | 0.4049 | 2.821 | 2.824 | 0.9621 | 0.2722 | 2.817 | 2.819 | 0.9638 |
+| 1.10 | 0.2957 | 2.821 | 2.823 | 0.9498 | 0.3899 | 2.823 | 2.826 | 0.9523 | 0.2592 | 2.819 | 2.821 | 0.954 |
+| 1.12 | 0.2837 | 2.823 | 2.825 | 0.94 | 0.3769 | 2.825 | 2.828 | 0.9424 | 0.2482 | 2.821 | 2.823 | 0.9442 |
+| 1.14 | 0.2727 | 2.825 | 2.827 | 0.9301 | 0.3659 | 2.827 | 2.83 | 0.9326 | 0.2382 | 2.823 | 2.825 | 0.9344 |
+| 1.16 | 0.2637 | 2.827 | 2.829 | 0.9203 | 0.3549 | 2.829 | 2.831 | 0.9226 | 0.2282 | 2.825 | 2.827 | 0.9247 |
+| 1.18 | 0.2547 | 2.829 | 2.831 | 0.9104 | 0.3459 | 2.831 | 2.833 | 0.9127 | 0.2202 | 2.827 | 2.829 | 0.9149 |
+| 1.20 | 0.2467 | 2.831 | 2.832 | 0.9006 | 0.3369 | 2.832 | 2.834 | 0.9027 | 0.2122 | 2.829 | 2.83 | 0.9051 |
+| 1.22 | 0.2397 | 2.832 | 2.834 | 0.8907 | 0.3289 | 2.834 | 2.836 | 0.8928 | 0.2052 | 2.831 | 2.832 | 0.8953 |
+| 1.24 | 0.2327 | 2.834 | 2.836 | 0.8808 | 0.3209 | 2.836 | 2.838 | 0.8828 | 0.1982 | 2.833 | 2.834 | 0.8855 |
+| 1.26 | 0.2257 | 2.836 | 2.837 | 0.8709 | 0.3139 | 2.838 | 2.839 | 0.8729 | 0.1922 | 2.835 | 2.836 | 0.8757 |
+| 1.28 | 0.2207 | 2.838 | 2.839 | 0.861 | 0.3079 | 2.839 | 2.841 | 0.8629 | 0.1862 | 2.837 | 2.838 | 0.8658 |
+| 1.30 | 0.2147 | 2.84 | 2.841 | 0.8511 | 0.3009 | 2.841 | 2.842 | 0.8529 | 0.1812 | 2.839 | 2.84 | 0.856 |
+| 1.32 | 0.2097 | 2.841 | 2.842 | 0.8412 | 0.2959 | 2.843 | 2.844 | 0.8429 | 0.1762 | 2.841 | 2.841 | 0.8462 |
 
 ### Load steps, REG high
 
@@ -150,9 +150,9 @@ Each VDD wakes for 3 us as in normal mode. VOUT and VDRV are the means of the la
 
 | Corner | VDD (V) | Rise (us) | VOUT at 2 uA (V) | Least VOUT at 12 uA (V) | Dip (%) | VOUT at 12 uA (V) | Greatest VOUT back at 2 uA (V) | VOUT at 2 uA after (V) | Peak (V) | PG after it first rose |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 0.2477 | 2.837 | 2.781 | 1.96 | 2.83 | 2.886 | 2.837 | 2.886 | stayed high |
-| ss_cold | 1.08 | 0.4242 | 2.834 | 2.768 | 2.35 | 2.828 | 2.894 | 2.834 | 2.894 | stayed high |
-| ff_hot | 1.32 | 0.1772 | 2.843 | 2.792 | 1.8 | 2.836 | 2.887 | 2.843 | 2.887 | stayed high |
+| tt | 1.2 | 0.2467 | 2.837 | 2.781 | 1.96 | 2.83 | 2.886 | 2.837 | 2.886 | stayed high |
+| ss_cold | 1.08 | 0.4049 | 2.834 | 2.77 | 2.26 | 2.828 | 2.892 | 2.834 | 2.892 | stayed high |
+| ff_hot | 1.32 | 0.1762 | 2.843 | 2.792 | 1.79 | 2.836 | 2.887 | 2.843 | 2.887 | stayed high |
 
 ### Duty-cycled rail, REG high
 
@@ -160,6 +160,6 @@ The same 200 cycles as in normal mode. A cycle misses as it does there, or when 
 
 | Corner | VDD (V) | Cycles | Worst rise (us) | Longest PG fall (ns) | Greatest VOUT (V) | Least VOUT at the disable (V) | Greatest VOUT at the next enable (V) | Cycles missed |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 200 | 0.2477 | 0 | 2.833 | 2.833 | 1.73e-06 | 0 |
-| ss_cold | 1.08 | 200 | 0.4242 | 0 | 2.826 | 2.826 | 9.32e-05 | 0 |
-| ff_hot | 1.32 | 200 | 0.1772 | 0 | 2.842 | 2.842 | 4.81e-07 | 0 |
+| tt | 1.2 | 200 | 0.2467 | 0 | 2.833 | 2.833 | 1.7e-06 | 0 |
+| ss_cold | 1.08 | 200 | 0.4049 | 0 | 2.826 | 2.826 | 8.41e-05 | 0 |
+| ff_hot | 1.32 | 200 | 0.1762 | 0 | 2.842 | 2.842 | 4.76e-07 | 0 |

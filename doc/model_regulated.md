@@ -12,12 +12,12 @@ None.
 
 | Corner | VDD (V) | Model VOUT (V) | Transistors VOUT (V) | Model less transistors (mV) | Model dip (%) | Transistors dip (%) | Model less transistors (points) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.08 | 2.8040 | 2.8183 | -14.3 | 1.53 | 3.30 | -1.76 |
-| tt | 1.32 | 2.8368 | 2.8591 | -22.3 | 1.82 | 2.23 | -0.40 |
-| ss_cold | 1.08 | 2.8020 | 2.7922 | +9.8 | 1.77 | 3.52 | -1.75 |
-| ss_cold | 1.32 | 2.8371 | 2.8542 | -17.1 | 2.17 | 2.55 | -0.39 |
-| ff_hot | 1.08 | 2.8038 | 2.8225 | -18.7 | 1.44 | 3.08 | -1.64 |
-| ff_hot | 1.32 | 2.8368 | 2.8674 | -30.6 | 1.69 | 2.23 | -0.54 |
+| tt | 1.08 | 2.8040 | 2.8183 | -14.3 | 1.53 | 3.27 | -1.75 |
+| tt | 1.32 | 2.8369 | 2.8592 | -22.3 | 1.82 | 2.22 | -0.40 |
+| ss_cold | 1.08 | 2.8025 | 2.7937 | +8.8 | 1.71 | 3.42 | -1.71 |
+| ss_cold | 1.32 | 2.8369 | 2.8542 | -17.3 | 2.08 | 2.52 | -0.44 |
+| ff_hot | 1.08 | 2.8039 | 2.8225 | -18.6 | 1.43 | 3.06 | -1.63 |
+| ff_hot | 1.32 | 2.8369 | 2.8674 | -30.6 | 1.68 | 2.22 | -0.54 |
 
 ## Runs
 
@@ -26,9 +26,9 @@ None.
 ```
 signoff run signoff/calboost.toml
 signoff run signoff/calboost.toml
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85098751 -Pcalboost_model_records.R_EQ=10446.4846 -Pcalboost_model_records.C_EQ=5.51912724e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12304.1848 -Pcalboost_model_records.T_START=-1.18594169e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.22252e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_regulated/icarus/tt/vdd_1.08/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85113225 -Pcalboost_model_records.R_EQ=10400.5358 -Pcalboost_model_records.C_EQ=5.53813811e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12269.2169 -Pcalboost_model_records.T_START=-1.20361443e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.21628e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_regulated/icarus/tt/vdd_1.08/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_regulated/icarus/tt/vdd_1.08/regulate.vvp +out=build/model_regulated/icarus/tt/vdd_1.08
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85098751 -Pcalboost_model_records.R_EQ=10446.4846 -Pcalboost_model_records.C_EQ=5.51912724e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12304.1848 -Pcalboost_model_records.T_START=-1.18594169e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.22252e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_regulated/icarus/tt/vdd_1.32/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85113225 -Pcalboost_model_records.R_EQ=10400.5358 -Pcalboost_model_records.C_EQ=5.53813811e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=2073519.5 -Pcalboost_model_records.R_DISCHARGE=12269.2169 -Pcalboost_model_records.T_START=-1.20361443e-08 -Pcalboost_model_records.PG_RISE=2.503928 -Pcalboost_model_records.PG_FALL=2.444715 -Pcalboost_model_records.T_PG=4.21628e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.07e-05 -Pcalboost_model_records.EA_GAIN=28.1838293 -Pcalboost_model_records.VDRV_OFFSET=0.056 -o build/model_regulated/icarus/tt/vdd_1.32/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_regulated/icarus/tt/vdd_1.32/regulate.vvp +out=build/model_regulated/icarus/tt/vdd_1.32
 ```
 
@@ -39,9 +39,9 @@ Model run's rows: model_agreement met in the signoff run.
 ```
 signoff run signoff/calboost.toml
 signoff run signoff/calboost.toml
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85155869 -Pcalboost_model_records.R_EQ=12489.0809 -Pcalboost_model_records.C_EQ=5.12839448e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=18779.423 -Pcalboost_model_records.T_START=1.08982363e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.66811e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_regulated/icarus/ss_cold/vdd_1.08/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84928874 -Pcalboost_model_records.R_EQ=11936.8168 -Pcalboost_model_records.C_EQ=4.84275771e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=19064.6536 -Pcalboost_model_records.T_START=1.27441944e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.54077e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_regulated/icarus/ss_cold/vdd_1.08/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_regulated/icarus/ss_cold/vdd_1.08/regulate.vvp +out=build/model_regulated/icarus/ss_cold/vdd_1.08
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.85155869 -Pcalboost_model_records.R_EQ=12489.0809 -Pcalboost_model_records.C_EQ=5.12839448e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=18779.423 -Pcalboost_model_records.T_START=1.08982363e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.66811e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_regulated/icarus/ss_cold/vdd_1.32/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84928874 -Pcalboost_model_records.R_EQ=11936.8168 -Pcalboost_model_records.C_EQ=4.84275771e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=3014469.95 -Pcalboost_model_records.R_DISCHARGE=19064.6536 -Pcalboost_model_records.T_START=1.27441944e-08 -Pcalboost_model_records.PG_RISE=2.505033 -Pcalboost_model_records.PG_FALL=2.467501 -Pcalboost_model_records.T_PG=8.54077e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.01e-05 -Pcalboost_model_records.EA_GAIN=35.4813389 -Pcalboost_model_records.VDRV_OFFSET=0.059 -o build/model_regulated/icarus/ss_cold/vdd_1.32/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_regulated/icarus/ss_cold/vdd_1.32/regulate.vvp +out=build/model_regulated/icarus/ss_cold/vdd_1.32
 ```
 
@@ -52,9 +52,9 @@ Model run's rows: model_agreement met in the signoff run.
 ```
 signoff run signoff/calboost.toml
 signoff run signoff/calboost.toml
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84632153 -Pcalboost_model_records.R_EQ=9615.39268 -Pcalboost_model_records.C_EQ=6.15723614e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10550.9331 -Pcalboost_model_records.T_START=-2.28641702e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66895e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_regulated/icarus/ff_hot/vdd_1.08/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.08 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8465756 -Pcalboost_model_records.R_EQ=9578.25713 -Pcalboost_model_records.C_EQ=6.17634818e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10526.4677 -Pcalboost_model_records.T_START=-2.30873542e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66548e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_regulated/icarus/ff_hot/vdd_1.08/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_regulated/icarus/ff_hot/vdd_1.08/regulate.vvp +out=build/model_regulated/icarus/ff_hot/vdd_1.08
-iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.84632153 -Pcalboost_model_records.R_EQ=9615.39268 -Pcalboost_model_records.C_EQ=6.15723614e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10550.9331 -Pcalboost_model_records.T_START=-2.28641702e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66895e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_regulated/icarus/ff_hot/vdd_1.32/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
+iverilog -g2012 -Wall -s calboost_model_records '-Pcalboost_model_records.SCENARIO="regulate"' -Pcalboost_model_records.VDD=1.32 -Pcalboost_model_records.I_LOAD=2e-06 -Pcalboost_model_records.GAIN=2.8465756 -Pcalboost_model_records.R_EQ=9578.25713 -Pcalboost_model_records.C_EQ=6.17634818e-12 -Pcalboost_model_records.C_LOAD=1e-11 -Pcalboost_model_records.R_DIVIDER=1236771.54 -Pcalboost_model_records.R_DISCHARGE=10526.4677 -Pcalboost_model_records.T_START=-2.30873542e-08 -Pcalboost_model_records.PG_RISE=2.503502 -Pcalboost_model_records.PG_FALL=2.406207 -Pcalboost_model_records.T_PG=2.66548e-08 -Pcalboost_model_records.REG=1 -Pcalboost_model_records.VREF=0.8 -Pcalboost_model_records.DIVIDER=0.28 -Pcalboost_model_records.C_C=3e-12 -Pcalboost_model_records.R_Z=100000 -Pcalboost_model_records.APPROACH=0.07 -Pcalboost_model_records.EA_GM=1.1e-05 -Pcalboost_model_records.EA_GAIN=23.9883292 -Pcalboost_model_records.VDRV_OFFSET=0.045 -o build/model_regulated/icarus/ff_hot/vdd_1.32/regulate.vvp rtl/calboost_pump_model.sv tb/calboost_model_records.sv
 vvp -n build/model_regulated/icarus/ff_hot/vdd_1.32/regulate.vvp +out=build/model_regulated/icarus/ff_hot/vdd_1.32
 ```
 

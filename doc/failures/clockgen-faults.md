@@ -7,7 +7,7 @@ The booster and the detector will be drawn, and from then on every bench simulat
 | Fault | Slip | Row and bench | Corner that fails |
 |---|---|---|---|
 | `tests/faults/p2_pullup_on_vdd.patch` | the P2 driver's last pull-up with its source on VDD instead of VDRV | reg_overshoot_wake, regulate deck stopped at 1.6 us, 1.32 V | tt, ss_cold and ff_hot |
-| `tests/faults/window_shifter_load_mistyped.patch` | both cross-coupled PMOS loads of the window level shifter typed 3 um wide for 0.3 um | function, cycle bench | ss_cold |
+| `tests/faults/window_shifter_load_mistyped.patch` | both cross-coupled PMOS loads of the window level shifter typed 3 um wide for 0.3 um | function, cycle bench, not caught in CI (see below) | ss_cold |
 
 **P2 pull-up on VDD.** With REG low the bypass ties VDRV to VDD, so the slip shows only with REG high. Then P2 swings the whole supply while the regulator moves only P1's swing, VDRV has to fall much further after the handover, and VOUT overshoots.
 
@@ -18,7 +18,7 @@ The booster and the detector will be drawn, and from then on every bench simulat
 
 The row's limit is 3.0 V. At ss_cold the bench's first attempt stopped with timestep too small at 0.323 us, and its second attempt gave the figure. At 1.6 us VDRV was down to 0.617 V at tt and 0.618 V at ff_hot, where the clean circuit settles at 0.828 and 0.833 V (CI run).
 
-**Window shifter loads at 3 um.** The shifter's 1 um NMOS pull-downs were sized to win against 0.3 um loads with only 0.8 V of gate drive. At ss_cold the 3 um loads win, the shifters never flip, and no window opens (FB13 and FB2 never fall below half of VBST after the enable). VOUT stays below VDD, at 0.983 V at 1.3 us in the wake deck at 1.08 V. PG never rises, so the wake bench gives no figure at all, and the fault names the function row, whose cycle bench counts the missing PG after both enables. At tt and ff_hot the shifters still flip and the cycle bench finds no error.
+**Window shifter loads at 3 um.** The shifter's 1 um NMOS pull-downs were sized to win against 0.3 um loads with only 0.8 V of gate drive. At ss_cold the 3 um loads win, the shifters never flip, and no window opens (FB13 and FB2 never fall below half of VBST after the enable). VOUT stays below VDD, at 0.983 V at 1.3 us in the wake deck at 1.08 V. PG never rises, so the wake bench gives no figure at all, and the cycle bench counts the missing PG after both enables. In CI the row had no value at ff_hot (section The shifter fault in CI). At tt and ff_hot the shifters still flip and the cycle bench finds no error.
 
 | function, cycle bench errors | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -75,3 +75,9 @@ The shifter slip kills the pump at ss_cold only. At tt the pump still runs but w
 | Fault check, one configuration for each new fault | `signoff run build/scratchN.toml --only faults -j 1`, on a copy of calboost.toml that holds only that fault |
 
 Each patched copy held the tracked files and the drawn core's GDS, with the patch applied by `patch -p1`. With -j 1 and a shared machine, the fault check's runs of the patched copy took 1892 s for the shifter slip (three cycle runs) and 1121 s for the P2 slip (three regulate runs stopped at 1.6 us), and each judged its row failed at the corners above. Run with --only faults, signoff then starts a run of the clean tree, which began with the wake bench. That part was stopped after its first wake runs, so neither check gave its own verdict. We expect a whole run, as in CI, to take the clean rows from its own spec check, as the fault times of earlier CI runs suggest.
+
+## The shifter fault in CI
+
+The first CI run with these faults, on a clean clone of 443b6b4, did not count the shifter slip. Under it the cycle bench counted 2 errors at ss_cold and none at tt, but at ff_hot ngspice stopped with timestep too small at 0.644 us in the substrate pnp of S1, and a run without a value voids the row at every corner, so the function item never went from pass to fail. The P2 slip was caught there at every corner (3.157, 3.042 and 3.172 V).
+
+The cycle bench runs its deck once, so the same stall would come again. We tried the regulate bench, which runs a deck stopped by a timestep stall again with its next settings and prints the settled level whether or not PG rises. On a patched copy at ss_cold and 1.08 V it settled at 1.166 V, far below row reg_level's 2.771 V, with 0.419 mW of supply power, at its first attempt. At ff_hot and 1.08 V all three attempts stopped with timestep too small in the substrate pnp of S1 (at 0.689, 1.187 and 0.326 us), both for the whole deck and for the deck stopped at 1.6 us (`signoff sim signoff/calboost.toml regulate --corner ss_cold --at vdd=1.08 -j 3`, and the same at ff_hot). So that row would be voided too. The entry stays aimed at the function row, and signoff/pending lists the miss. The clean circuit runs at ff_hot in both benches, so the stall comes with the slip. We have not yet found a slip in the clock generator that moves the model and runs at every corner.
