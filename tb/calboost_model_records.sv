@@ -1,5 +1,17 @@
 `timescale 1ns / 1ps
 
+// The pump at the bench's parameters, on the vdd, i_load, en, vout, vdrv and pg of the scope it stands in
+`define RECORDS_PUMP \
+    calboost_pump_model #( \
+        .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER), \
+        .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG), \
+        .VREF(VREF), .DIVIDER(DIVIDER), .EA_GM(EA_GM), .EA_GAIN(EA_GAIN), .C_C(C_C), .R_Z(R_Z), \
+        .VDRV_OFFSET(VDRV_OFFSET), .APPROACH(APPROACH) \
+    ) model ( \
+        .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0), \
+        .reg_pin(REG), .vout(vout), .vdrv(vdrv), .pg(pg) \
+    );
+
 // Long runs of the pump model: supply sweep, load steps, duty-cycled rail and the regulate bench's run
 module calboost_model_records;
 
@@ -86,15 +98,7 @@ module calboost_model_records;
     logic pg;
 
     if (SCENARIO != "supply") begin : pump
-        calboost_pump_model #(
-            .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
-            .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG),
-            .VREF(VREF), .DIVIDER(DIVIDER), .EA_GM(EA_GM), .EA_GAIN(EA_GAIN), .C_C(C_C), .R_Z(R_Z),
-            .VDRV_OFFSET(VDRV_OFFSET), .APPROACH(APPROACH)
-        ) model (
-            .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
-            .reg_pin(REG), .vout(vout), .vdrv(vdrv), .pg(pg)
-        );
+        `RECORDS_PUMP
     end
 
     generate
@@ -120,15 +124,7 @@ module calboost_model_records;
                 real drive_sum = 0.0;
                 real highest = 0.0;
 
-                calboost_pump_model #(
-                    .GAIN(GAIN), .R_EQ(R_EQ), .C_EQ(C_EQ), .C_LOAD(C_LOAD), .R_DIVIDER(R_DIVIDER),
-                    .R_DISCHARGE(R_DISCHARGE), .T_START(T_START), .PG_RISE(PG_RISE), .PG_FALL(PG_FALL), .T_PG(T_PG),
-                    .VREF(VREF), .DIVIDER(DIVIDER), .EA_GM(EA_GM), .EA_GAIN(EA_GAIN), .C_C(C_C), .R_Z(R_Z),
-                    .VDRV_OFFSET(VDRV_OFFSET), .APPROACH(APPROACH)
-                ) model (
-                    .vdd(vdd), .i_load(i_load), .en(en), .test(1'b0), .seq_enable(1'b0), .seq_discharge(1'b0),
-                    .reg_pin(REG), .vout(vout), .vdrv(vdrv), .pg(pg)
-                );
+                `RECORDS_PUMP
 
                 always @(posedge pg) if (!rose[point]) begin
                     rose[point] = 1'b1;
@@ -363,3 +359,5 @@ module calboost_model_records;
     endgenerate
 
 endmodule
+
+`undef RECORDS_PUMP
