@@ -71,7 +71,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - Once the core is drawn, every bench simulates its extracted netlist, so a slip planted in the core's schematic (C1 and C2 halved, say) moves no figure and can't be the fault that moves the model.
      - Serious
      - The model-moving fault goes in a block that stays schematic and sets R_EQ or the gain, such as a doubler flying capacitor or the P1 driver's last stage.
-     - [[fault]] ``tests/faults/window_shifter_load_mistyped.patch`` in calboost.toml, in the clock generator: the window level shifter's cross-coupled loads typed 3 um wide for 0.3 um. At ss_cold no window opens and the cycle bench counts two enables without PG within 1 us, which fails the function row that the entry names, but under this slip ngspice stalls at ff_hot, which voids the row, so signoff does not count it and signoff/pending lists the miss. At tt the pump still runs, and the model bench's R_EQ rises from 10.45 to 11.54 kOhm (failure note on the clock generator's planted faults). The booster keeps a fault of its own until it is drawn, ``tests/faults/doubler_flying_cap_on_wrong_clock.patch`` (FLYB on BCLK), caught by the same row at ss_cold and tt. Its earlier slip, one flying capacitor a tenth as wide, no longer fails a gating row since the capacitors grew to 3 pF (failure notes on the doubler fault and on the booster short of 2 VDD).
+     - [[fault]] ``tests/faults/window_shifter_load_mistyped.patch`` in calboost.toml, in the clock generator: the window level shifter's cross-coupled loads typed 3 um wide for 0.3 um. At ss_cold no window opens and the cycle bench counts two enables without PG within 1 us, which fails the function row that the entry names, but under this slip ngspice stalls at ff_hot, which voids the row, so signoff does not count it and signoff/pending lists the miss. At tt the pump still runs, and the model bench's R_EQ rises from 10.45 to 11.54 kOhm. The model-moving fault that CI catches is ``tests/faults/p1_final_stage_length_mistyped.patch``, the P1 driver's final stage with its length typed 1.3u for 0.13u: R_EQ at tt rises from 10.45 to 10.80 kOhm, and row reg_supply_power at tt goes from 0.280 to 0.312 mW on a patched copy (failure note on the clock generator's planted faults). The booster keeps a fault of its own until it is drawn, ``tests/faults/doubler_flying_cap_on_wrong_clock.patch`` (FLYB on BCLK), caught by the same row at ss_cold and tt. Its earlier slip, one flying capacitor a tenth as wide, no longer fails a gating row since the capacitors grew to 3 pF (failure notes on the doubler fault and on the booster short of 2 VDD).
    * - R13
      - S1 and S2 started their windows well above OUT (0.83 and 0.79 V of drive at tt and 1.2 V against 1.40 V for S3), and a reset phase for S2 that went to 0 V would overstress its auxiliary device.
      - Serious
@@ -140,8 +140,8 @@ The regulated mode (the REG pin, clock-amplitude modulation through VDRV, calboo
    * - R21
      - Once the booster and detector are drawn, every bench simulates their extracted netlists, so the two circuit faults planted in their schematics would move no figure, and a regulator fault would go silent the same way.
      - Serious
-     - Two circuit faults sit in the clock generator, which stays a schematic: the window level shifter's loads typed 3 um wide for 0.3 um, which moves the model's R_EQ, and the P2 driver's last pull-up left on VDD instead of VDRV. The booster's, detector's and regulator's faults stay in their schematics until those blocks are drawn. No pumping driver's final stage with fingers missing fails any row, since the plates still settle within each half period (0.52 us at ss_cold with the P1 stage 8 and 16 times weaker).
-     - [[fault]] entries in calboost.toml: ``window_shifter_load_mistyped``, aimed at row function (2 errors at ss_cold) but not caught because of a stall at ff_hot, listed in signoff/pending, and ``p2_pullup_on_vdd`` by row reg_overshoot_wake (3.157, 3.037 and 3.172 V at tt, ss_cold and ff_hot on patched copies).
+     - Three circuit faults sit in the clock generator, which stays a schematic: the P1 driver's final stage with its length typed 1.3u for 0.13u, which moves the model's R_EQ and draws more supply power, the window level shifter's loads typed 3 um wide for 0.3 um, which moves R_EQ too, and the P2 driver's last pull-up left on VDD instead of VDRV. The booster's, detector's and regulator's faults stay in their schematics until those blocks are drawn. No pumping driver's final stage with fingers missing fails any row, since the plates still settle within each half period (0.52 us at ss_cold with the P1 stage 8 and 16 times weaker).
+     - [[fault]] entries in calboost.toml: ``p1_final_stage_length_mistyped`` by row reg_supply_power at tt (0.312 mW against 0.280 mW on patched and clean copies), ``p2_pullup_on_vdd`` by row reg_overshoot_wake (3.157, 3.037 and 3.172 V at tt, ss_cold and ff_hot on patched copies), and ``window_shifter_load_mistyped``, aimed at row function (2 errors at ss_cold) but not caught because ngspice stalls under it at ff_hot in the cycle and regulate benches and at tt in the wake bench, listed in signoff/pending.
    * - R22
      - Regulated benches of 8 us at every corner and supply, a regulated stress run, a whole-circuit mismatch run and a regulated model fit would double or triple CI's time.
      - Serious

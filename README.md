@@ -145,7 +145,7 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make records-from-run` | the model records, the regulated model record and the datasheet's pictures from a whole signoff run that has finished (`SIGNOFF_RUN`, by default `build/signoff/calboost`), without simulating again |
 | `make detector-mismatch` | the detector bench with 300 fixed-seed samples at each corner; writes `doc/detector_mismatch.md` |
 
-CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run, on a clean clone of 443b6b4, took 106 minutes on 8 cores, far over the 30 minutes aimed at. signoff spent 4877 s on calboost's rows, 1439 s on its six faults and, beside them, 1184 s on the pump core's rows. Every row of both configurations passed and the pump core gave SIGNOFF PASS, but calboost gave SIGNOFF FAIL on its faults. Under the window shifter slip the cycle bench stopped at ff_hot with a timestep stall, which voided the function row at every corner, so the miss at ss_cold was not counted. The regulate bench, which reruns a stalled deck, stalled at ff_hot in every attempt under the same slip, so that fault stays aimed at the function row and is listed as a miss in `signoff/pending`. No CI has run since, and with that row calboost's run is expected to end SIGNOFF OPEN. The run before, on daefc84, took 105 minutes and passed, and the one before that 57 minutes. The same benches took about twice as long per run in the last two, and we have not found why. Before the regulated mode, CI took 33 minutes. `signoff/pending` holds a 'tool:' row, the shifter fault's miss, and the regulated crossing and mismatch records, which were not run to the end. The planted faults, each a patch that signoff applies to a copy, are:
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its run on a clean clone of 443b6b4 took 106 minutes on 8 cores, far over the 30 minutes aimed at. signoff spent 4877 s on calboost's rows, 1439 s on its six faults and, beside them, 1184 s on the pump core's rows. Every row of both configurations passed and the pump core gave SIGNOFF PASS, but calboost gave SIGNOFF FAIL on its faults: under the window shifter slip the cycle bench stopped at ff_hot with a timestep stall, which voided the function row at every corner, so the miss at ss_cold was not counted. With that fault listed as a miss in `signoff/pending`, the landing CI of 5073562 passed in 100 minutes. The P1 driver's length slip, added since, is the clock generator's model-moving fault that a row catches, and adds one whole regulate deck at tt to the fault check. The run on daefc84 took 105 minutes and the one before it 57 minutes. The same benches took about twice as long per run in the last three, and we have not found why. Before the regulated mode, CI took 33 minutes. `signoff/pending` holds a 'tool:' row, the shifter fault's miss after three attempts, and the regulated records that were not run to the end. The planted faults, each a patch that signoff applies to a copy, are:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -154,8 +154,9 @@ CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both co
 | `tests/faults/doubler_flying_cap_on_wrong_clock.patch` | the doubler's second flying capacitor copied from the first with only its top node renamed, so it hangs on BCLK instead of BCLK_B | row function at ss_cold and tt, where the cycle bench counted 2 errors each in the last CI run's fault check (no PG within 1 us of either enable). The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
 | `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
 | `tests/faults/regulator_comp_cap_mistyped.patch` | the error amplifier's integrating capacitor typed 4.47 um wide for 44.7 um (0.3 pF for 3 pF) | row reg_overshoot_wake at every corner: 3.089, 3.085 and 3.144 V at tt, ss_cold and ff_hot, 1.32 V, in the last CI run, where the design gives 2.884, 2.881 and 2.910 V |
-| `tests/faults/window_shifter_load_mistyped.patch` | the clock generator's window level shifter with both cross-coupled loads typed 3 um wide for 0.3 um, which moves the model's R_EQ at tt from 10.45 to 11.54 kOhm | not caught, listed in `signoff/pending`. The cycle bench counts 2 errors at ss_cold, where no window opens, but under this slip ngspice stops at ff_hot with a timestep stall in the cycle bench and in every attempt of the regulate bench, which voids the row (failure note on the clock generator's planted faults) |
+| `tests/faults/window_shifter_load_mistyped.patch` | the clock generator's window level shifter with both cross-coupled loads typed 3 um wide for 0.3 um, which moves the model's R_EQ at tt from 10.45 to 11.54 kOhm | not caught, listed in `signoff/pending` after three attempts. The cycle bench counts 2 errors at ss_cold, where no window opens, but under this slip ngspice stops with a timestep stall at ff_hot in the cycle bench and in every attempt of the regulate bench, and at tt in the wake bench, which voids each of those rows (failure note on the clock generator's planted faults) |
 | `tests/faults/p2_pullup_on_vdd.patch` | the clock generator's P2 driver with its last pull-up on VDD instead of VDRV, which shows only with REG high | row reg_overshoot_wake: 3.157, 3.042 and 3.172 V at tt, ss_cold and ff_hot in the last CI run's fault check, where the design gives 2.884, 2.881 and 2.910 V |
+| `tests/faults/p1_final_stage_length_mistyped.patch` | the clock generator's P1 driver with its final stage's channel length typed 1.3u for 0.13u, which moves the model's R_EQ at tt from 10.45 to 10.80 kOhm | row reg_supply_power at tt, its one corner: 0.3119 mW on a patched copy, where the design gives 0.2800 mW (failure note on the clock generator's planted faults) |
 
 ## Repository
 
