@@ -63,7 +63,7 @@ Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt a
 
 The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C, with the extracted core (`make doc-plots`). doc/datasheet.md has the curves at every corner, the model's curves, the pins and the self-test protocol for a designer who places calboost.
 
-Outside CI, `make crossings` runs each block's shortest bench, the regulate bench among them, at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner. Its last run finished at ss_hot and ff_hot_low, and every normal-mode row held there (rise time 0.394 and 0.283 us, output over supply at least 1.935 V, no cycle errors, threshold 2.503 to 2.504 V without mismatch). With REG high at ss_hot the level was 2.798 and 2.858 V at 1.08 and 1.32 V, the overshoot 2.877 V, the dip 4.78% and 2.92% and the ringing 9.8%, and at ff_hot_low 2.823 V at 1.08 V and an overshoot of 2.910 V on the wake alone. Two figures of that run stand out. At ss_hot and 1.08 V the output sat at 2.684 V after the step to 12 uA, below the level band, because the regulator is near its dropout there (PG stayed high). And the regulated supply power at the ff process, 27 C and 1.2 V was 0.326 mW, over the 0.3 mW that row reg_supply_power holds at tt (0.274 mW in that run's commit), and 0.310 mW at ss_hot and 1.32 V. That row, like the specification's supply power, is judged at tt only. The run's regulate point at ff_hot_low and 1.32 V, its runs at the passive corners and its stress crossing were stopped by the bench's 40-minute hang guard, or stopped unfinished, while 19 simulations shared the 8 cores, so they are not in the record. The passive corners and the stress crossing were last run before the regulated mode, when every row held (stress at ss_passive 2.603 V). `make mismatch` ran ten fixed-seed samples of the wake bench at ss_cold and 1.08 V: rise time 0.402 to 0.413 us, window at least 12.5 ns, guards at least 2.5 ns, switch drives at least 1.25, 1.10 and 1.27 V, and VBST 1.757 to 1.769 V. Its ten-sample regulate runs, at ss_cold and 1.08 V and at ff_hot and 1.32 V, were stopped unfinished too, and a second start of the ss_cold one was stopped before its end, so the regulated mode has no mismatch record yet. doc/crossings.md and doc/mismatch.md hold every figure with its command, failures too. Both records predate the booster's 3 pF flying capacitors. With them, the same ten-sample wake command at ss_cold (make mismatch's first run, run on its own) gave a rise time of 0.388 to 0.394 us, switch drives of at least 1.42, 1.26 and 1.44 V and VBST 1.9995 to 2.0009 V (failure note on the booster short of 2 VDD).
+Outside CI, `make crossings` runs each block's shortest bench, the regulate bench among them, at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner. Its last run finished at ss_hot and ff_hot_low, and every normal-mode row held there (rise time 0.394 and 0.283 us, output over supply at least 1.935 V, no cycle errors, threshold 2.503 to 2.504 V without mismatch). With REG high at ss_hot the level was 2.798 and 2.858 V at 1.08 and 1.32 V, the overshoot 2.877 V, the dip 4.78% and 2.92% and the ringing 9.8%, and at ff_hot_low 2.823 V at 1.08 V and an overshoot of 2.910 V on the wake alone. Two figures of that run stand out. At ss_hot and 1.08 V the output sat at 2.684 V after the step to 12 uA, below the level band, because the regulator is near its dropout there (PG stayed high). And the regulated supply power at the ff process, 27 C and 1.2 V was 0.326 mW, over the 0.3 mW that row reg_supply_power holds at tt (0.274 mW in that run's commit), and 0.310 mW at ss_hot and 1.32 V. That row, like the specification's supply power, is judged at tt only. The run's regulate point at ff_hot_low and 1.32 V, its runs at the passive corners and its stress crossing were stopped by the bench's 40-minute hang guard, or stopped unfinished, while 19 simulations shared the 8 cores, so they are not in the record. The passive corners and the stress crossing were last run before the regulated mode, when every row held (stress at ss_passive 2.603 V). `make mismatch`'s wake and low-end regulate runs were last run on 5073562, side by side with the cores split between them (the commands in doc/mismatch.md), ten fixed-seed samples each at ss_cold and 1.08 V. Wake: rise time 0.388 to 0.394 us, window at least 12.5 ns, guards at least 2.17 and 3.62 ns, switch drives at least 1.42, 1.26 and 1.44 V, and VBST 1.9995 to 2.0009 V. REG high: settled level 2.781 to 2.809 V, 10 mV above the band's 2.771 V at its lowest, rise 0.393 to 0.401 us and peak 2.798 to 2.821 V. The ringing has no value at 1.08 V, in the samples as at the corner without mismatch, because the level is still recovering from the 12 uA step when the deck ends (the regulator near its dropout), so the mismatch configuration's ringing row gets its figures from the 1.32 V run only. That run, ten samples at ff_hot and 1.32 V, was stopped unfinished, so the regulated mode's mismatch record holds the low end only. doc/crossings.md and doc/mismatch.md hold every figure with its command, failures too. doc/crossings.md predates the booster's 3 pF flying capacitors.
 
 ### Regulated mode
 
