@@ -63,7 +63,7 @@ Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt a
 
 The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C, with the extracted core (`make doc-plots`). doc/datasheet.md has the curves at every corner, the model's curves, the pins and the self-test protocol for a designer who places calboost.
 
-Outside CI, `make crossings` runs each block's shortest bench, the regulate bench among them, at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner. Its last run finished at ss_hot and ff_hot_low, and every normal-mode row held there (rise time 0.394 and 0.283 us, output over supply at least 1.935 V, no cycle errors, threshold 2.503 to 2.504 V without mismatch). With REG high at ss_hot the level was 2.798 and 2.858 V at 1.08 and 1.32 V, the overshoot 2.877 V, the dip 4.78% and 2.92% and the ringing 9.8%, and at ff_hot_low 2.823 V at 1.08 V and an overshoot of 2.910 V on the wake alone. Two figures of that run stand out. At ss_hot and 1.08 V the output sat at 2.684 V after the step to 12 uA, below the level band, because the regulator is near its dropout there (PG stayed high). And the regulated supply power at the ff process, 27 C and 1.2 V was 0.326 mW, over the 0.3 mW that row reg_supply_power holds at tt (0.274 mW in that run's commit), and 0.310 mW at ss_hot and 1.32 V. That row, like the specification's supply power, is judged at tt only. The run's regulate point at ff_hot_low and 1.32 V, its runs at the passive corners and its stress crossing were stopped by the bench's 40-minute hang guard, or stopped unfinished, while 19 simulations shared the 8 cores, so they are not in the record. The passive corners and the stress crossing were last run before the regulated mode, when every row held (stress at ss_passive 2.603 V). `make mismatch`'s wake and low-end regulate runs were last run on 5073562, side by side with the cores split between them (the commands in doc/mismatch.md), ten fixed-seed samples each at ss_cold and 1.08 V. Wake: rise time 0.388 to 0.394 us, window at least 12.5 ns, guards at least 2.17 and 3.62 ns, switch drives at least 1.42, 1.26 and 1.44 V, and VBST 1.9995 to 2.0009 V. REG high: settled level 2.781 to 2.809 V, 10 mV above the band's 2.771 V at its lowest, rise 0.393 to 0.401 us and peak 2.798 to 2.821 V. The ringing has no value at 1.08 V, in the samples as at the corner without mismatch, because the level is still recovering from the 12 uA step when the deck ends (the regulator near its dropout), so the mismatch configuration's ringing row gets its figures from the 1.32 V run only. That run, ten samples at ff_hot and 1.32 V, was stopped unfinished, so the regulated mode's mismatch record holds the low end only. doc/crossings.md and doc/mismatch.md hold every figure with its command, failures too. doc/crossings.md predates the booster's 3 pF flying capacitors.
+Outside CI, `make crossings` runs each block's shortest bench, the regulate bench among them, at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner. Its last run finished at ss_hot and ff_hot_low, and every normal-mode row held there (rise time 0.394 and 0.283 us, output over supply at least 1.935 V, no cycle errors, threshold 2.503 to 2.504 V without mismatch). With REG high at ss_hot the level was 2.798 and 2.858 V at 1.08 and 1.32 V, the overshoot 2.877 V, the dip 4.78% and 2.92% and the ringing 9.8%, and at ff_hot_low 2.823 V at 1.08 V and an overshoot of 2.910 V on the wake alone. Two figures of that run stand out. At ss_hot and 1.08 V the output sat at 2.684 V after the step to 12 uA, below the level band, because the regulator is near its dropout there (PG stayed high). And the regulated supply power at the ff process, 27 C and 1.2 V was 0.326 mW, over the 0.3 mW that row reg_supply_power holds at tt (0.274 mW in that run's commit), and 0.310 mW at ss_hot and 1.32 V. That row, like the specification's supply power, is judged at tt only. The run's regulate point at ff_hot_low and 1.32 V, its runs at the passive corners and its stress crossing were stopped by the bench's 40-minute hang guard, or stopped unfinished, while 19 simulations shared the 8 cores, so they are not in the record. The passive corners and the stress crossing were last run before the regulated mode, when every row held (stress at ss_passive 2.603 V). `make mismatch`'s wake and low-end regulate runs were last run on 5073562, side by side with the cores split between them (the commands in doc/mismatch.md), ten fixed-seed samples each at ss_cold and 1.08 V, with the pump core extracted from its layout and the other blocks from their schematics. Wake: rise time 0.388 to 0.394 us, window at least 12.5 ns, guards at least 2.17 and 3.62 ns, switch drives at least 1.42, 1.26 and 1.44 V, and VBST 1.9995 to 2.0009 V. REG high: settled level 2.781 to 2.809 V, 10 mV above the band's 2.771 V at its lowest, rise 0.393 to 0.401 us and peak 2.798 to 2.821 V. The ringing has no value at 1.08 V, in the samples as at the corner without mismatch, because the level is still recovering from the 12 uA step when the deck ends (the regulator near its dropout), so the mismatch configuration's ringing row gets its figures from the 1.32 V run only. That run, ten samples at ff_hot and 1.32 V, was stopped unfinished, so the regulated mode's mismatch record holds the low end only. doc/crossings.md and doc/mismatch.md hold every figure with its command, failures too. doc/crossings.md predates the booster's 3 pF flying capacitors.
 
 ### Regulated mode
 
@@ -145,7 +145,7 @@ It also needs ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT`, Ic
 | `make records-from-run` | the model records, the regulated model record and the datasheet's pictures from a whole signoff run that has finished (`SIGNOFF_RUN`, by default `build/signoff/calboost`), without simulating again |
 | `make detector-mismatch` | the detector bench with 300 fixed-seed samples at each corner; writes `doc/detector_mismatch.md` |
 
-CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its run on a clean clone of 443b6b4 took 106 minutes on 8 cores, far over the 30 minutes aimed at. signoff spent 4877 s on calboost's rows, 1439 s on its six faults and, beside them, 1184 s on the pump core's rows. Every row of both configurations passed and the pump core gave SIGNOFF PASS, but calboost gave SIGNOFF FAIL on its faults: under the window shifter slip the cycle bench stopped at ff_hot with a timestep stall, which voided the function row at every corner, so the miss at ss_cold was not counted. With that fault listed as a miss in `signoff/pending`, the landing CI of 5073562 passed in 100 minutes. The P1 driver's length slip, added since, is the clock generator's model-moving fault that a row catches, and adds one whole regulate deck at tt to the fault check. The run on daefc84 took 105 minutes and the one before it 57 minutes. The same benches took about twice as long per run in the last three, and we have not found why. Before the regulated mode, CI took 33 minutes. `signoff/pending` holds a 'tool:' row, the shifter fault's miss after three attempts, and the regulated records that were not run to the end. The planted faults, each a patch that signoff applies to a copy, are:
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both configurations, then prints `signoff/pending` and its own time. Its last run, on a clean clone of d754036, took 99 minutes on 8 cores, far over the 30 minutes aimed at, and exited 0. signoff spent 4483 s on calboost's rows, 1469 s on its seven faults and, beside them, 1022 s on the pump core's rows. Every row of both configurations passed, the pump core gave SIGNOFF PASS, and calboost gave SIGNOFF OPEN: six of its seven faults were caught, and the seventh, the window shifter slip, is a listed miss in `signoff/pending` after three attempts (ngspice stops under it at ff_hot in the cycle bench, 0.644 us, which voids the function row at every corner). The run before, on 443b6b4, took 106 minutes; the one on daefc84 105 minutes and the one before that 57 minutes. The same benches took about twice as long per run in the 443b6b4 run as in the 57-minute one, and we have not found why. Before the regulated mode, CI took 33 minutes. `signoff/pending` holds a 'tool:' row, the shifter fault's miss, and the regulated records that were not run to the end. The planted faults, each a patch that signoff applies to a copy, are:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -153,10 +153,10 @@ CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on both co
 | `tests/faults/divider_tap_one_unit_high.patch` | the comparator taken one divider unit above the tap | row pgood_threshold: none of the 90 detector runs finds its falling trip, so the row has no value |
 | `tests/faults/doubler_flying_cap_on_wrong_clock.patch` | the doubler's second flying capacitor copied from the first with only its top node renamed, so it hangs on BCLK instead of BCLK_B | row function at ss_cold and tt, where the cycle bench counted 2 errors each in the last CI run's fault check (no PG within 1 us of either enable). The wake bench then gives no rise time at all, which signoff's fault check does not count as a miss |
 | `tests/faults/sequencer_sync_not_subtracted.patch` | the sequencer's count without the two synchroniser stages taken off | row sequencer_bench (logic bench) |
-| `tests/faults/regulator_comp_cap_mistyped.patch` | the error amplifier's integrating capacitor typed 4.47 um wide for 44.7 um (0.3 pF for 3 pF) | row reg_overshoot_wake at every corner: 3.089, 3.085 and 3.144 V at tt, ss_cold and ff_hot, 1.32 V, in the last CI run, where the design gives 2.884, 2.881 and 2.910 V |
+| `tests/faults/regulator_comp_cap_mistyped.patch` | the error amplifier's integrating capacitor typed 4.47 um wide for 44.7 um (0.3 pF for 3 pF) | row reg_overshoot_wake at every corner: 3.089, 3.085 and 3.144 V at tt, ss_cold and ff_hot, 1.32 V, in the CI runs of 443b6b4 and d754036, where the design gives 2.884, 2.881 and 2.910 V |
 | `tests/faults/window_shifter_load_mistyped.patch` | the clock generator's window level shifter with both cross-coupled loads typed 3 um wide for 0.3 um, which moves the model's R_EQ at tt from 10.45 to 11.54 kOhm | not caught, listed in `signoff/pending` after three attempts. The cycle bench counts 2 errors at ss_cold, where no window opens, but under this slip ngspice stops with a timestep stall at ff_hot in the cycle bench and in every attempt of the regulate bench, and at tt in the wake bench, which voids each of those rows (failure note on the clock generator's planted faults) |
-| `tests/faults/p2_pullup_on_vdd.patch` | the clock generator's P2 driver with its last pull-up on VDD instead of VDRV, which shows only with REG high | row reg_overshoot_wake: 3.157, 3.042 and 3.172 V at tt, ss_cold and ff_hot in the last CI run's fault check, where the design gives 2.884, 2.881 and 2.910 V |
-| `tests/faults/p1_final_stage_length_mistyped.patch` | the clock generator's P1 driver with its final stage's channel length typed 1.3u for 0.13u, which moves the model's R_EQ at tt from 10.45 to 10.80 kOhm | row reg_supply_power at tt, its one corner: 0.3119 mW on a patched copy, where the design gives 0.2800 mW (failure note on the clock generator's planted faults) |
+| `tests/faults/p2_pullup_on_vdd.patch` | the clock generator's P2 driver with its last pull-up on VDD instead of VDRV, which shows only with REG high | row reg_overshoot_wake: 3.157, 3.042 and 3.172 V at tt, ss_cold and ff_hot in the fault checks of the CI runs of 443b6b4 and d754036, where the design gives 2.884, 2.881 and 2.910 V |
+| `tests/faults/p1_final_stage_length_mistyped.patch` | the clock generator's P1 driver with its final stage's channel length typed 1.3u for 0.13u, which moves the model's R_EQ at tt from 10.45 to 10.80 kOhm | row reg_supply_power at tt, its one corner: 0.3119 mW in the fault check of the CI run of d754036, where the design gives 0.2800 mW (failure note on the clock generator's planted faults) |
 
 ## Repository
 

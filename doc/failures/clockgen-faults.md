@@ -80,7 +80,7 @@ Ten times the fingers fails supply_power by 6 uW, but a stronger stage does not 
 | drivers' mean current from VDRV | 51.56 uA | 57.98 uA |
 | rise time | 0.2394 us | 0.2659 us |
 
-Both columns are runs of `signoff sim signoff/calboost.toml regulate --corner tt --at vdd=1.2 --at temp=27 --at stop_at=2.5e-6 -j 1`, on a clean copy and a patched copy, both at their first attempt. They stop just after the load step at 2.4 us, since the power is read over the ten periods before it. The clean run's figure equals the whole deck's in the CI run of 443b6b4 to the last digit printed (0.28002 mW), and the patched copy was run through the whole deck too (section Runs). The row has one corner, so signoff's fault check runs one deck, at tt.
+Both columns are runs of `signoff sim signoff/calboost.toml regulate --corner tt --at vdd=1.2 --at temp=27 --at stop_at=2.5e-6 -j 1`, on a clean copy and a patched copy, both at their first attempt. They stop just after the load step at 2.4 us, since the power is read over the ten periods before it. The clean run's figure equals the whole deck's in the CI run of 443b6b4 to the last digit printed (0.28002 mW), and the patched copy was run through the whole deck too (section Runs), with the same 0.311865 mW. The fault check of the CI run of d754036 gave that figure again, at its first attempt, so the fault is caught there. The row has one corner, so signoff's fault check runs one deck, at tt.
 
 The slip moves the model, run on the patched copies with `signoff sim signoff/calboost.toml model --corner tt -j 1`:
 
@@ -120,7 +120,7 @@ The shifter slip kills the pump at ss_cold only. At tt the pump still runs but w
 | The same, whole deck, on the copy with the P1 length slip | `signoff sim signoff/calboost.toml regulate --corner tt --at vdd=1.2 --at temp=27 -j 1` |
 | The stalled cycle deck of the CI run's fault check, shifter slip, ff_hot, rerun by hand with more nodes saved | `SPICE_USERINIT_DIR=RUN/spice ngspice -b` on its run.sp, stopped at 0.645 us |
 
-Each patched copy held the tracked files and the drawn core's GDS, with the patch applied by `patch -p1`. With -j 1 and a shared machine, the fault check's runs of the patched copy took 1892 s for the shifter slip (three cycle runs) and 1121 s for the P2 slip (three regulate runs stopped at 1.6 us), and each judged its row failed at the corners above. Run with --only faults, signoff then starts a run of the clean tree, which began with the wake bench. That part was stopped after its first wake runs, so neither check gave its own verdict. We expect a whole run, as in CI, to take the clean rows from its own spec check, as the fault times of earlier CI runs suggest.
+Each patched copy held the tracked files and the drawn core's GDS, with the patch applied by `patch -p1`. Every signoff sim run here, like CI, simulated the pump core from the netlist extracted from its layout and the other blocks from their schematics; the hand runs used the cell netlist of a signoff run, which is the same. With -j 1 and a shared machine, the fault check's runs of the patched copy took 1892 s for the shifter slip (three cycle runs) and 1121 s for the P2 slip (three regulate runs stopped at 1.6 us), and each judged its row failed at the corners above. Run with --only faults, signoff then starts a run of the clean tree, which began with the wake bench. That part was stopped after its first wake runs, so neither check gave its own verdict. We expect a whole run, as in CI, to take the clean rows from its own spec check, as the fault times of earlier CI runs suggest.
 
 ## The shifter fault in CI
 
