@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and recomputed its budgets. The table keeps each fault that they could show, how the design answers it, and the run that covers it. R1 to R11 come from the first review, R12 to R18 from the review of the plan's second version, and S1 and S2 from a second reading of the plan against the specification. The change of the switch wells has a table of its own further down. Bench names are those of ``signoff/calboost.toml`` and ``signoff/calboost_pump_core.toml``.
+The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and recomputed its budgets. The table keeps each fault that they could show, how the design answers it, and the run that covers it. R1 to R11 come from the first review, R12 to R18 from the review of the plan's second version, S1 and S2 from a second reading of the plan against the specification, and S3 from later power-up runs with a fast supply ramp, outside the project's benches. The change of the switch wells has a table of its own further down. Bench names are those of ``signoff/calboost.toml`` and ``signoff/calboost_pump_core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,11 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - Serious
      - The stress bench disables at 1.5 us and enables again at 2.5 us, and resolves the first ten cycles after each enable at steps of at most 50 ps. Since the booster precharge was added, the reservoir returns to VDD at every disable, so the case can no longer arise, and the bench keeps it.
      - stress bench, row oxide_stress.
+   * - S3
+     - PG pulses high at VOUT near 0 V if EN is high while VDD ramps in tens of nanoseconds.
+     - Serious
+     - None. The datasheet asks for EN low until VDD settles.
+     - No run. The startup bench ramps in 1 us.
 
 Review of the regulated mode
 ----------------------------
@@ -251,6 +256,6 @@ The plan's answer to a substrate loss over 10% was to switch each well to the hi
 Feedback loops and start-up
 ---------------------------
 
-With REG low calboost closes no analog loop. With REG high the regulator's error amplifier closes one through VDRV's buffer, the drivers and the pump's output pole, with about one clock period of sampled delay. Its loop-gain run (``make loop-gain``, doc/loop_gain.md, the regulator and divider as schematics, the pump as the model's fitted R_EQ, C_EQ and gain behind a 60 ns delay, at 1.32 V) gives phase margins of 90.4, 91.8 and 84.9 degrees at tt, ss_cold and ff_hot, with crossovers of 312, 291 and 320 kHz, and row reg_ringing judges the closed loop on a load step at every corner. VDRV's buffer closes a unity-gain loop of its own, whose pole sits at several megahertz (R20). The regulator's bias comes from a resistor switched by REG_ON, so it needs no start-up circuit. The comparator of the detector runs open loop, with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit either. The detector bench shows its threshold, hysteresis and delay at every corner, and the cycle bench shows that PG crosses once per enable.
+With REG low calboost closes no analog loop. With REG high the regulator's error amplifier closes one through VDRV's buffer, the drivers and the pump's output pole, with about one clock period of sampled delay. Its loop-gain run (``make loop-gain``, doc/loop_gain.md, the regulator and divider as schematics, the pump as the model's fitted R_EQ, C_EQ and gain behind a 60 ns delay, at 1.32 V) gives phase margins of 90.4, 91.8 and 84.9 degrees at tt, ss_cold and ff_hot, with crossovers of 312, 291 and 320 kHz, and row reg_ringing is judged on a load step at every corner, on a recovery that has not finished when the deck ends. VDRV's buffer closes a unity-gain loop of its own, whose pole sits at several megahertz (R20). The regulator's bias comes from a resistor switched by REG_ON, so it needs no start-up circuit. The comparator of the detector runs open loop, with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit either. The detector bench shows its threshold, hysteresis and delay at every corner, and the cycle bench shows that PG crosses once per enable.
 
-Two blocks close a loop of their own. The clock generator's non-overlap loop turns each pumping phase only once the closing window's boosted phase is back high. The wake bench prints its guards (guard_open_ns, guard_close_ns, window_ns), and the mismatch run (``make mismatch``, doc/mismatch.md) holds them against mismatch. The doubler in the booster is self-starting, from its idle precharge or, at power-up, from zero. The startup bench ramps the supply with enable high and every node at zero, and prints vbst_ready_us (VBST past 1.5 VDD) beside pgood_us.
+Two blocks close a loop of their own. The clock generator's non-overlap loop turns each pumping phase only once the closing window's boosted phase is back high. The wake bench prints its guards (guard_open_ns, guard_close_ns, window_ns), and the mismatch run (``make mismatch``, doc/mismatch.md) holds them against mismatch. The doubler in the booster is self-starting, from its idle precharge or, at power-up, from zero. The startup bench ramps the supply in 1 us with enable high and every node at zero, and prints vbst_ready_us (VBST past 1.5 VDD) beside pgood_us.

@@ -96,9 +96,9 @@ XCWO1 o1 VSS cparasitic c=2f
 
 * hysteresis
 * The extra tap-side device joins only once the output has tripped, so it lowers the falling
-* trip point (by 30 to 100 mV at VOUT over corners and mismatch) and leaves the rising one alone. Its switch
-* sits on the drain side, because a floating source node kicked the tail and made PG glitch, and
-* it takes its gate from o2 rather than the logic, because the sharper loop stalled the simulator.
+* trip point and leaves the rising one alone. Its switch sits on the drain side, because a
+* floating source node kicked the tail and made PG glitch, and it takes its gate from o2 rather
+* than the logic, because the sharper loop stalled the simulator.
 XMH hyst tap tail VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of XM2 sets the hysteresis
 XMHS o1 o2 hyst VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XCWHYST hyst VSS cparasitic c=1f

@@ -36,7 +36,7 @@ The figures below come from `signoff run signoff/calboost.toml` and `signoff run
 | Power-good threshold, mean -3 sigma to mean +3 sigma | 2.4 to 2.6 V | 2.474 to 2.538 V | 2.475 to 2.539 V | 2.472 to 2.538 V | schematic (detector alone) | detector, 30 mismatch samples a corner |
 | Self-test count error | at most 1 | 0 (count 6) | 0 (count 9) | 0 (count 4) | extracted core | selftest, each corner |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle, each corner |
-| Supply settled to power-good | at most 1.0 us | 0.028 us | 0.271 us | 0 (PG before the ramp ended) | extracted core | startup, each corner |
+| Supply settled to power-good | at most 1.0 us | 0.028 us | 0.271 us | 0 (PG before the ramp ended) | extracted core | startup, each corner at its own supply, VDD ramped from 0 in 1 us with EN high |
 | Model rise time against transistors | at most 10% | 5.6% | 3.7% | 2.7% | model against extracted core | model, each corner at its own supply |
 | Sequencer bench failures | 0 | 0 of 377 checks | | | RTL and model in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
@@ -63,7 +63,7 @@ Before the gate reset was repaired the drives were 0.83, 0.79 and 1.40 V at tt a
 
 The plot is drawn by `python/plot_wake.py` from the wake run at tt, 1.2 V and 27 C, with the extracted core (`make doc-plots`). doc/datasheet.md has the curves at every corner, the model's curves, the pins and the self-test protocol for a designer who places calboost.
 
-Outside CI, `make crossings` runs each block's shortest bench, the regulate bench among them, at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner. Its last run finished at ss_hot and ff_hot_low, and every normal-mode row held there (rise time 0.394 and 0.283 us, output over supply at least 1.935 V, no cycle errors, threshold 2.503 to 2.504 V without mismatch). With REG high at ss_hot the level was 2.798 and 2.858 V at 1.08 and 1.32 V, the overshoot 2.877 V, the dip 4.78% and 2.92% and the ringing 9.8%, and at ff_hot_low 2.823 V at 1.08 V and an overshoot of 2.910 V on the wake alone. Two figures of that run stand out. At ss_hot and 1.08 V the output sat at 2.684 V after the step to 12 uA, below the level band, because the regulator is near its dropout there (PG stayed high). And the regulated supply power at the ff process, 27 C and 1.2 V was 0.326 mW, over the 0.3 mW that row reg_supply_power holds at tt (0.274 mW in that run's commit), and 0.310 mW at ss_hot and 1.32 V. That row, like the specification's supply power, is judged at tt only. The run's regulate point at ff_hot_low and 1.32 V, its runs at the passive corners and its stress crossing were stopped by the bench's 40-minute hang guard, or stopped unfinished, while 19 simulations shared the 8 cores, so they are not in the record. The passive corners and the stress crossing were last run before the regulated mode, when every row held (stress at ss_passive 2.603 V). `make mismatch`'s wake and low-end regulate runs were last run on 5073562, side by side with the cores split between them (the commands in doc/mismatch.md), ten fixed-seed samples each at ss_cold and 1.08 V, with the pump core extracted from its layout and the other blocks from their schematics. Wake: rise time 0.388 to 0.394 us, window at least 12.5 ns, guards at least 2.17 and 3.62 ns, switch drives at least 1.42, 1.26 and 1.44 V, and VBST 1.9995 to 2.0009 V. REG high: settled level 2.781 to 2.809 V, 10 mV above the band's 2.771 V at its lowest, rise 0.393 to 0.401 us and peak 2.798 to 2.821 V. The ringing has no value at 1.08 V, in the samples as at the corner without mismatch, because the level is still recovering from the 12 uA step when the deck ends (the regulator near its dropout), so the mismatch configuration's ringing row gets its figures from the 1.32 V run only. That run, ten samples at ff_hot and 1.32 V, was stopped unfinished, so the regulated mode's mismatch record holds the low end only. doc/crossings.md and doc/mismatch.md hold every figure with its command, failures too. doc/crossings.md predates the booster's 3 pF flying capacitors.
+Outside CI, `make crossings` runs each block's shortest bench, the regulate bench among them, at slow and hot, fast and hot at 1.08 V, and each passive corner against the opposite transistors, and the stress bench at ss, -40 C, 1.32 V with the high MIM corner. Its last run finished at ss_hot and ff_hot_low, and every normal-mode row held there (rise time 0.394 and 0.283 us, output over supply at least 1.935 V, no cycle errors, threshold 2.503 to 2.504 V without mismatch). With REG high at ss_hot the level was 2.798 and 2.858 V at 1.08 and 1.32 V, the overshoot 2.877 V, the dip 4.78% and 2.92% and reg_ringing 9.8%, and at ff_hot_low 2.823 V at 1.08 V and an overshoot of 2.910 V on the wake alone. Two figures of that run stand out. At ss_hot and 1.08 V the output sat at 2.684 V after the step to 12 uA, below the level band, because the regulator is near its dropout there (PG stayed high). And the regulated supply power at the ff process, 27 C and 1.2 V was 0.326 mW, over the 0.3 mW that row reg_supply_power holds at tt (0.274 mW in that run's commit), and 0.310 mW at ss_hot and 1.32 V. That row, like the specification's supply power, is judged at tt only. The run's regulate point at ff_hot_low and 1.32 V, its runs at the passive corners and its stress crossing were stopped by the bench's 40-minute hang guard, or stopped unfinished, while 19 simulations shared the 8 cores, so they are not in the record. The passive corners and the stress crossing were last run before the regulated mode, when every row held (stress at ss_passive 2.603 V). `make mismatch`'s wake and low-end regulate runs were last run on 5073562, side by side with the cores split between them (the commands in doc/mismatch.md), ten fixed-seed samples each at ss_cold and 1.08 V, with the pump core extracted from its layout and the other blocks from their schematics. Wake: rise time 0.388 to 0.394 us, window at least 12.5 ns, guards at least 2.17 and 3.62 ns, switch drives at least 1.42, 1.26 and 1.44 V, and VBST 1.9995 to 2.0009 V. REG high: settled level 2.781 to 2.809 V, 10 mV above the band's 2.771 V at its lowest, rise 0.393 to 0.401 us and peak 2.798 to 2.821 V. reg_ringing has no value at 1.08 V, in the samples as at the corner without mismatch, because the level is still recovering from the 12 uA step when the deck ends (the regulator near its dropout), so the mismatch configuration's reg_ringing_mismatch row gets its figures from the 1.32 V run only. That run, ten samples at ff_hot and 1.32 V, was stopped unfinished, so the regulated mode's mismatch record holds the low end only. doc/crossings.md and doc/mismatch.md hold every figure with its command, failures too. doc/crossings.md predates the booster's 3 pF flying capacitors.
 
 ### Regulated mode
 
@@ -88,10 +88,12 @@ The regulated rows are the project's own, in `signoff/calboost.toml` beside the 
 | reg_overshoot_wake, the same on the deck stopped at 1.6 us | at most 3.0 V | 2.884 V | 2.881 V | 2.910 V | regulate, 1.32 V, stop_at 1.6 us |
 | reg_load_step, dip of the period average after 2 to 12 uA | at most 5% | 3.27%, 2.22% | 3.42%, 2.52% | 3.06%, 2.22% | regulate, 1.08 V and 1.32 V |
 | reg_load_step_pg, PG falls after its first rise | 0 | 0, 0 | 0, 0 | 0, 0 | regulate, 1.08 V and 1.32 V |
-| reg_ringing, overshoot after the step in percent of the dip | at most 30% | 7.2% | 7.4% | 5.7% | regulate, 1.32 V |
+| reg_ringing, highest period average after the step's lowest point, above the mean of the deck's last ten periods, in percent of the recovery to that mean | at most 30% | 7.2% | 7.4% | 5.7% | regulate, 1.32 V |
 | reg_oxide_stress, largest oxide voltage | at most 3.0 V | 2.690 V | 2.699 V | 2.676 V | regstress, 1.32 V: regulated wake, REG low and high again while enabled, disable |
 | reg_supply_power | at most 0.3 mW | 0.280 mW | | | regulate, tt, 1.2 V, 27 C |
 | reg_trip_level, mean -3 sigma to mean +3 sigma | 2.771 to 2.943 V | 2.827 to 2.881 V | 2.812 to 2.865 V | 2.849 to 2.903 V | regtrip, 30 mismatch samples a corner (regulator and divider, schematic) |
+
+VOUT recovers from the 2 to 12 uA step without overshoot, and the recovery has not finished when the deck ends 1.6 us after the step (the datasheet's regulated load step at tt). reg_ringing therefore measures that unfinished recovery, not an overshoot.
 
 The regulate bench also prints figures that no row judges, from the same runs (1.08 V, 1.32 V):
 
@@ -119,7 +121,7 @@ The core measures 148.9 by 126.0 um (18,769 um2 as signoff reports it, against t
 
 ### Feedback loops and start-up
 
-The regulator is calboost's only feedback amplifier, and its loop runs only with REG high. Its phase margin at each corner at 1.32 V comes from a loop-gain run with the pump's pole and sampled delay in the loop (`make loop-gain`, doc/loop_gain.md), and its step response from the ringing row of the regulate bench. Its bias comes from a resistor, so it needs no start-up circuit. The detector's comparator runs open loop with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit. Two blocks close a loop of their own. The clock generator turns each pumping phase only once the closing window's boosted phase is back high, and the wake bench prints the guards of that loop. The booster's doubler starts from its idle precharge, or from zero at power-up, and the startup bench shows that start from every node at zero (vbst_ready_us beside pgood_us). The design review table says the same, with the runs that cover each.
+The regulator is calboost's only feedback amplifier, and its loop runs only with REG high. Its phase margin at each corner at 1.32 V comes from a loop-gain run with the pump's pole and sampled delay in the loop (`make loop-gain`, doc/loop_gain.md), and the regulate bench's load step shows its recovery (section Regulated mode). Its bias comes from a resistor, so it needs no start-up circuit. The detector's comparator runs open loop with a small positive feedback for hysteresis, and its bias comes from a resistor, so it needs no start-up circuit. Two blocks close a loop of their own. The clock generator turns each pumping phase only once the closing window's boosted phase is back high, and the wake bench prints the guards of that loop. The booster's doubler starts from its idle precharge, or from zero at power-up, and the startup bench shows that start from every node at zero (vbst_ready_us beside pgood_us). The design review table says the same, with the runs that cover each.
 
 ## Running it
 

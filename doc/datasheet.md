@@ -18,7 +18,7 @@ The pump core (C1, C2 and the three switch cells) is drawn, and every figure of 
 | SEQ_DISCHARGE | input | discharge request from the sequencer, used while TEST is high |
 | REG | input | high selects the regulated mode: VOUT held at VREF x 25/7 = 2.857 V by lowering the pumping phases' amplitude. Low: the pump settles near 2.85 VDD, as in normal mode. May change at any time, EN high included |
 | VOUT | output | gate of the load switch |
-| PG | output | power-good, high once VOUT has passed about 2.5 V, VDD levels. Low while the pump is disabled |
+| PG | output | power-good, high once VOUT has passed about 2.5 V, VDD levels. Low while the pump is disabled. EN must stay low until VDD has settled (Known limits) |
 
 The sequencer (`rtl/calboost_sequencer.sv`) sits in the digital domain beside the macro.
 
@@ -58,7 +58,7 @@ The whole-circuit figures come from the CI run of `signoff run signoff/calboost.
 | Power-good threshold, mean minus and plus 3 sigma | 2.4 to 2.6 V | 2.474 to 2.538 V | 2.475 to 2.539 V | 2.472 to 2.538 V | schematic | detector, 30 mismatch samples a corner |
 | Self-test count error | at most 1 cycle | 0 (count 6) | 0 (count 9) | 0 (count 4) | extracted core | selftest |
 | Whole-circuit errors | 0 | 0 | 0 | 0 | extracted core | cycle |
-| Supply settled to power-good | at most 1.0 us | 0.028 us | 0.271 us | 0 us | extracted core | startup |
+| Supply settled to power-good, VDD ramped from 0 in 1 us with EN high | at most 1.0 us | 0.028 us | 0.271 us | 0 us | extracted core | startup |
 | Model rise time against the transistors | at most 10% | 5.6% | 3.7% | 2.7% | model and extracted core | model |
 | Sequencer bench failures | 0 | 0 of 377 checks | | | RTL in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
@@ -87,7 +87,7 @@ The figures come from the same CI run as the results above (regulate, regstress 
 | Enable to power-good | 1.08 V | 0.303 | 0.329 | 0.396 | us | regulate |
 | Highest VOUT, enable to load step | 1.32 V | 2.881 | 2.884 | 2.910 | V | regulate |
 | Load-step dip, 2 to 12 uA | 1.08 and 1.32 V | 2.22 | 3.27, 2.22 | 3.42 | % | regulate |
-| Overshoot after the step, of the dip | 1.32 V | 5.7 | 7.2 | 7.4 | % | regulate |
+| Highest period average after the dip, above the mean of the deck's last ten periods, of the recovery | 1.32 V, deck ending 1.6 us after the step | 5.7 | 7.2 | 7.4 | % | regulate |
 | Level after the step, 12 uA | 1.08 V | 2.720 | 2.763 | 2.777 | V | regulate |
 | Loop phase margin | 1.32 V, behavioural pump | 84.9 | 90.4 | 91.8 | degrees | `make loop-gain` |
 | Loop crossover | 1.32 V, behavioural pump | 291 | 312 | 320 | kHz | `make loop-gain` |
@@ -97,6 +97,8 @@ The figures come from the same CI run as the results above (regulate, regstress 
 | Largest oxide voltage | 1.32 V, wake, REG low and high again, disable | 2.676 | 2.690 | 2.699 | V | regstress |
 | Line regulation | tt, 2 uA, 1.08 to 1.32 V | | 0.17 | | V/V | `make regulation` |
 | Load regulation | tt, 1.2 V, 2 to 12 uA | | 1.3 | | mV/uA | `make regulation` |
+
+VOUT recovers from the load step without overshoot, over microseconds, and the recovery has not finished when the deck ends 1.6 us after the step (the regulated load step under Main curves). The figure above, taken against the mean of the deck's last ten periods, therefore measures that unfinished recovery, not an overshoot.
 
 At tt the level is 2.818, 2.832 and 2.859 V at 1.08, 1.2 and 1.32 V, and at 1.2 V it is 2.832, 2.828 and 2.818 V at 2, 5 and 12 uA (doc/regulation.md). The error amplifier's finite gain of about 30 accounts for 15 mV of the 41 mV between 1.08 and 1.32 V: VDRV must fall by 0.12 V, which takes about 4 mV more error at VFB. We expect the rest to come from the amplifier's simple mirror load, whose systematic offset moves with VDD. No run has separated the two.
 
@@ -222,6 +224,7 @@ pass is 1 when the count lies within window_low to window_high inclusive. A coun
 
 The last of these stays open in `signoff/pending` as a 'tool:' item.
 
+- PG is not valid while VDD ramps up with EN high. If EN is high while VDD ramps in tens of nanoseconds, much faster than the startup bench's 1 us, PG pulses high briefly while VOUT is still at 0 V. The detector's bias has not settled yet, so the comparator's second stage is not pulled down, and its output, and PG with it, follows VDD up. This case fails, since a PMU that samples PG during the pulse reads a false power-good. EN must therefore be held low until VDD has settled. With EN low the detector's output gate holds PG low. No bench of the project ramps the supply this fast with EN high.
 - VBST at ss_cold and 1.08 V settles at 2.000 V, 92.6% of 2 VDD, since the doubler's flying capacitors grew to 3 pF and its NMOS to 24 um (it was 1.761 V, 82%). The rise time there is 0.390 us, and 0.388 to 0.394 us over ten mismatch samples (failure note on the booster short of 2 VDD, `signoff sim` wake runs with the extracted core).
 - The kit's KLayout deck passes two rules that it should flag (wide Metal5 spacing and LU.b), so `layout/rule_check.py` stands in for both on the core.
 
