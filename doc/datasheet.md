@@ -224,7 +224,7 @@ pass is 1 when the count lies within window_low to window_high inclusive. A coun
 
 The last of these stays open in `signoff/pending` as a 'tool:' item.
 
-- PG is not valid while VDD ramps up with EN high. If EN is high while VDD ramps in tens of nanoseconds, much faster than the startup bench's 1 us, PG pulses high briefly while VOUT is still at 0 V. The detector's bias has not settled yet, so the comparator's second stage is not pulled down, and its output, and PG with it, follows VDD up. This case fails, since a PMU that samples PG during the pulse reads a false power-good. EN must therefore be held low until VDD has settled. With EN low the detector's output gate holds PG low. No bench of the project ramps the supply this fast with EN high.
+- PG can pulse high falsely at power-up. If EN is high while VDD ramps in tens of nanoseconds, much faster than the startup bench's 1 us, PG pulses high briefly while VOUT is still at 0 V. The detector's bias has not settled yet, so the comparator's second stage is not pulled down, and its output, and PG with it, follows VDD up. This case fails, since a PMU that samples PG during the pulse reads a false power-good. EN must therefore be held low until VDD has settled. With EN low the detector's output gate holds PG low. No bench of the project ramps the supply this fast with EN high.
 - VBST at ss_cold and 1.08 V settles at 2.000 V, 92.6% of 2 VDD, since the doubler's flying capacitors grew to 3 pF and its NMOS to 24 um (it was 1.761 V, 82%). The rise time there is 0.390 us, and 0.388 to 0.394 us over ten mismatch samples (failure note on the booster short of 2 VDD, `signoff sim` wake runs with the extracted core).
 - The kit's KLayout deck passes two rules that it should flag (wide Metal5 spacing and LU.b), so `layout/rule_check.py` stands in for both on the core.
 
